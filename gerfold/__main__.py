@@ -1,0 +1,3 @@
+from gerfold.cli import main
+
+raise SystemExit(main())

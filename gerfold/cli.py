@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from gerfold import circuit, design, spice
+from gerfold import benches, circuit, design, spice
 
 
 def emit(args):
@@ -15,6 +15,8 @@ def emit(args):
     with open(path, "w") as handle:
         handle.write(spice.netlist(cells))
     print(f"wrote {path}")
+    for path in benches.write(chosen, os.path.join(args.build, "benches")):
+        print(f"wrote {path}")
     return 0
 
 

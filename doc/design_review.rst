@@ -1,0 +1,132 @@
+Design review of the slice plan
+===============================
+
+The plan of the slice was reviewed before any design work, and the review's findings are kept
+here with what this project does about each of them. The last column names the test or the
+signoff row that covers a finding, or the row of signoff/pending under which it is still open.
+A row of the locked specification is named as in signoff/fold_slice.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - Offset current on the node with fewer tails: no crossing at all.
+     - critical
+     - The bottom dummy pair steers its tail to the node that carries 2 or 3 tails
+       (pair 0 in the folder cell).
+     - Crossing bench, all 12 crossings found (error rows at both slice positions).
+   * - 2
+     - With a fixed bias the slow corners raise the load drop by about 18 %, and the top
+       pair drops out of saturation at ss_hot, slice_pos 6.
+     - critical
+     - Not fixed yet. The first slice has a plain mirror from IBIAS. The tracking bias
+       cell comes with the sizer.
+     - Slope rows at ss_hot, slice_pos 6; open under gerfold:bias_cell.
+   * - 3
+     - Slope, bandwidth at I and current do not close together.
+     - critical
+     - PMOS bleed of b = 10/7 tail currents on both outputs, and the current budget counts
+       dummies, bias and ladder. The sizer that trades them is not built.
+     - Bandwidth rows bw_i1 to bw_i4 and the supply row; open under gerfold:sizer.
+   * - 4
+     - A dummy with its drain on VDD cancels only half the end residual.
+     - critical
+     - Full dummy pair with both drains on the outputs, its gate on the ladder extension
+       from REFBOT (tap minus 8).
+     - Error rows a1, b1, i1 at every corner.
+   * - 5
+     - A top dummy needs a reference above VDD and conducts backwards.
+     - critical
+     - No top dummy is placed. The top correction is open.
+     - Error rows a4, b4, i4 at slice_pos 6; open under gerfold:top_correction.
+   * - 6
+     - DIBL of the steered tails leaves 0.55 to 0.71 mV of systematic error.
+     - major
+     - Not fixed yet. The prediction per crossing belongs to the sizer.
+     - Error rows at both slice positions; open under gerfold:sizer.
+   * - 7
+     - Half-length end segments of the ladder carry a full contact head and move the
+       end taps by 1.1 to 1.8 mV.
+     - major
+     - Every resistor is a string of one unit; a half segment is one unit, a full
+       segment two.
+     - Ladder bench (doc/ladder_bench.rst), the error of every tap the slice uses.
+   * - 8
+     - A half-LSB search window turns planted faults into voided runs.
+     - critical
+     - Crossings searched within 100 mV and listed as may_fail; slope and .ac bias taken
+       at the crossing found or at the ideal position.
+     - tests/test_benches.py (a zero 99 mV away is found, one 101 mV away is not, and the
+       slope and bandwidth are then taken at the ideal position). The planted faults are
+       open under gerfold:faults.
+   * - 9
+     - Magnitudes alone let an inverted output or a swapped P/N order pass the prediction
+       check.
+     - critical
+     - The crossing bench prints signed slopes (slope_a1_signed and so on) beside the
+       magnitudes. The prediction check is not built.
+     - tests/test_benches.py (a falling output prints a negative signed slope); open under
+       gerfold:check.
+   * - 10
+     - The minimum-for-maximum patch changes only the folder term and hides in the sum.
+     - major
+     - Belongs to the sizer's budget tests.
+     - Open under gerfold:sizer and gerfold:faults.
+   * - 11
+     - A 40-sample sigma scatters by 11 %.
+     - major
+     - Belongs to the sizer (target 0.92 mV) and the prediction check.
+     - Open under gerfold:sizer and gerfold:check.
+   * - 12
+     - 400 mismatch runs take 22 to 27 minutes on two cores.
+     - critical
+     - No fault reruns the sigma rows.
+     - The timed whole CI run, not made yet because the layout is not built.
+   * - 13
+     - At the 1.425 V stress supply the top slope collapses.
+     - major
+     - The stress run is not built.
+     - Open under gerfold:stress.
+   * - 14
+     - A PMOS source as the folding offset current leaves 4 to 5 mV of alternating error.
+     - critical
+     - The offset current comes from the bottom dummy pair's NMOS tail; the PMOS bleed is
+       equal on both nodes.
+     - Error rows a2, a3, i2, i3, b2, b3 at every corner.
+   * - 15
+     - The dummy's tail drain follows VIN, so the offset current is 3 % short at the first
+       crossing and 1 % long at the fourth.
+     - critical
+     - Not fixed yet. The dummy tail is a plain mirror like the others.
+     - Error rows a1, b1, i1 at slice_pos 0; open under gerfold:dummy_tail.
+   * - 16
+     - With the tracking bias every current rises by 18 % at ff_cold.
+     - major
+     - Belongs to the tracking bias cell and the sizer's current budget.
+     - Supply row at ff_cold, slice_pos 6; open under gerfold:bias_cell.
+
+Second review
+-------------
+
+A second reading of the plan gave three more cases. Only the third was simulated here.
+
+- The bias loop's start-up and phase margin are printed but held to no limit. The tracking
+  bias cell is not built, so the rule (phase margin of at least 60 degrees, and tail current
+  settled after either order of VDD and the references, at every corner and both slice
+  positions) stands in its pending row, gerfold:bias_cell.
+- At slice_pos 6 the closing chain of the interpolator imitates an upper neighbour that the
+  converter does not have, which can hide 4 to 7 mV at the top crossing. It needs the
+  behavioural converter and a bench with the real neighbour. It is open as
+  gerfold:closing_chain.
+- The ladder's tap impedance with the pairs' gate capacitance limits the bandwidth. The case
+  held. With the real ladder, the bandwidth bench on the schematic netlist at tt,
+  slice_pos 0, gave 30 MHz at the first folds and 5 to 10 MHz at folds 2 to 4. With 2 pF
+  (ideal, in a copy of the netlist) from each used tap to VSS, it gave 25 to 30 MHz at every
+  crossing. The decoupling capacitors and a budget term are not built yet. The bandwidth
+  rows are open.

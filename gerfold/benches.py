@@ -1,0 +1,164 @@
+"""ngspice testbenches of the slice, written as plain decks for signoff."""
+
+import os
+
+from gerfold.circuit import TOP_PORTS, tap_net
+
+OUTPUTS = {"a": ("OUTA_P", "OUTA_N"), "i": ("OUTI_P", "OUTI_N"), "b": ("OUTB_P", "OUTB_N")}
+LOAD = "50f"             # each output pin to VSS
+STEP = 0.25e-3           # V, input sweep step
+WINDOW = 0.1             # V, half a fold each side of the ideal crossing
+MARGIN = 0.02            # V, sweep beyond the outermost windows
+
+
+def crossings(chosen):
+    """(name, output, ideal input) of the twelve crossings, relative to the shifted REFLO."""
+    found = []
+    for fold in range(4):
+        a = chosen.tap_voltage(chosen.taps_a[fold])
+        b = chosen.tap_voltage(chosen.taps_b[fold])
+        found.append((f"a{fold + 1}", "a", a))
+        found.append((f"i{fold + 1}", "i", (a + b) / 2))
+        found.append((f"b{fold + 1}", "b", b))
+    return sorted(found, key=lambda item: item[0])
+
+
+def sweep(chosen):
+    ideals = [ideal for _, _, ideal in crossings(chosen)]
+    start = round((min(ideals) - WINDOW - MARGIN) / STEP) * STEP
+    stop = round((max(ideals) + WINDOW + MARGIN) / STEP) * STEP
+    return start, stop
+
+
+def _volts(value):
+    return f"{value:.6g}"
+
+
+def _circuit(chosen, ac=False, shifted=True):
+    """Sources, loads and the cell; every reference follows slice_pos, which signoff sets."""
+    shift = f"{{slice_pos*{_volts(chosen.tap_step)}}}" if shifted else "0"
+    refhi = chosen.reflo + chosen.width
+    lines = [
+        f"XDUT {' '.join(TOP_PORTS)} {chosen.cell}",
+        "VDD VDD 0 {vdd}",
+        "VSS VSS 0 0",
+        f"VSHIFT SHIFT 0 {shift}",
+        f"VREFHI REFHI SHIFT {_volts(refhi)}",
+        f"VREFLO REFLO SHIFT {_volts(chosen.reflo)}",
+        f"VREFBOT REFBOT SHIFT {_volts(chosen.refbot)}",
+        f"VVIN VIN SHIFT dc {_volts(chosen.reflo)}" + (" ac 1" if ac else ""),
+        f"IBIAS VDD IBIAS {chosen.ibias:.6g}",
+    ]
+    for pins in OUTPUTS.values():
+        for pin in pins:
+            lines.append(f"CL{pin} {pin} VSS {LOAD}")
+    return lines
+
+
+def _search(chosen):
+    """Control lines that find each crossing and its signed slope on the dc plot."""
+    lines = []
+    for output, (p, n) in OUTPUTS.items():
+        lines.append(f"let diff_{output} = v({p}) - v({n})")
+        lines.append(f"let gain_{output} = deriv(diff_{output})")
+    for name, output, ideal in crossings(chosen):
+        low, high = ideal - WINDOW, ideal + WINDOW
+        lines += [
+            "",
+            f"* {name}: ideal {ideal:.4f} V",
+            f"let x_{name} = -1",
+            f"meas dc x_{name} when diff_{output}=0 from={_volts(low)} to={_volts(high)}",
+            f"let found_{name} = x_{name} gt 0",
+            f"if found_{name}",
+            f"  let zc_{name}_mv = (x_{name} - {_volts(ideal)}) * 1000",
+            f"  print zc_{name}_mv",
+            "else",
+            f"  echo \"{name}: no crossing within {WINDOW * 1000:g} mV\"",
+            f"  let x_{name} = {_volts(ideal)}",
+            "end",
+            f"set at_{name} = \"$&x_{name}\"",
+        ]
+    return lines
+
+
+def crossing(chosen):
+    start, stop = sweep(chosen)
+    lines = [f"{chosen.cell} crossing bench"]
+    lines += _circuit(chosen)
+    lines += ["", ".control", "set num_threads=1",
+              f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}"]
+    lines += _search(chosen)
+    lines.append("")
+    for name, output, _ in crossings(chosen):
+        lines += [
+            f"meas dc slope_{name}_signed find gain_{output} at=$at_{name}",
+            f"let slope_{name} = abs(slope_{name}_signed)",
+            f"print slope_{name}",
+        ]
+    lines += [
+        "",
+        "* supply current over the sweep, VDD (with IBIAS) and REFHI",
+        "let supply = -i(VDD) - i(VREFHI)",
+        "let idd_ua = vecmax(supply) * 1e6",
+        "print idd_ua",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bandwidth(chosen):
+    start, stop = sweep(chosen)
+    lines = [f"{chosen.cell} bandwidth bench"]
+    lines += _circuit(chosen, ac=True)
+    lines += ["", ".control", "set num_threads=1",
+              f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}"]
+    lines += _search(chosen)
+    for name, output, _ in crossings(chosen):
+        p, n = OUTPUTS[output]
+        lines += [
+            "",
+            f"alter VVIN dc = $at_{name}",
+            "ac dec 20 100k 10g",
+            f"let mag = db(v({p}) - v({n}))",
+            "let corner = mag[0] - 3",
+            f"meas ac bw_{name} when mag=$&corner fall=1",
+            f"let bw_{name}_mhz = bw_{name} / 1e6",
+            f"print bw_{name}_mhz",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ladder(chosen):
+    """Tap voltages of the ladder inside the slice against their ideal values."""
+    lines = [f"{chosen.cell} ladder bench"]
+    lines += _circuit(chosen, shifted=False)
+    lines += ["", ".control", "set num_threads=1", "op"]
+    for tap in chosen.used_taps:
+        net = tap_net(tap).lower()
+        ideal = f"({_volts(chosen.tap_voltage(tap))} + v(shift))"
+        lines += [f"let tap_{net}_mv = (v(xdut.{net}) - {ideal}) * 1000",
+                  f"print tap_{net}_mv"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def may_fail(chosen):
+    """Measures that a crossing search is allowed to miss."""
+    return [f"x_{name}" for name, _, _ in crossings(chosen)]
+
+
+BENCHES = {"crossing": crossing, "bandwidth": bandwidth, "ladder": ladder}
+
+
+def write(chosen, folder):
+    texts = {name: make(chosen) for name, make in BENCHES.items()}
+    os.makedirs(folder, exist_ok=True)
+    paths = []
+    for name, text in texts.items():
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        paths.append(path)
+    return paths

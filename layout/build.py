@@ -1,0 +1,153 @@
+import argparse
+import itertools
+import os
+import sys
+import time
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from gerfold import circuit, design  # noqa: E402
+from layout import route  # noqa: E402
+
+GAP = 2000         # between block bounding boxes
+RING_GAP = 1000    # from the blocks to the guard ring
+RING = 600
+
+
+# BLOCKS
+
+def draw_blocks(layout, chosen, devices):
+    from layout import mos, resistors
+    return {
+        "ladder": [(resistors.ladder_block(layout, chosen, devices), {})],
+        "folder": [(mos.folder_block(layout, chosen, devices), {}),
+                   (resistors.load_block(layout, chosen, devices), {})],
+        "interpolator": [(resistors.interpolator_block(layout, chosen, devices), {})],
+        "bias": [(mos.bias_block(layout, chosen, devices), {})],
+    }
+
+
+def pieces(chosen, blocks):
+    """(instance name, block, {block pin: top net}) for every block placed."""
+    schematic = {cell.name: cell for cell in circuit.cells(chosen)}
+    found = []
+    for instance in circuit.top(chosen).instances:
+        ports = dict(zip(schematic[instance.cell].ports, instance.nets))
+        for number, (block, rename) in enumerate(blocks[instance.cell]):
+            nets = {pin: ports[rename.get(pin, pin)] for pin in block.pins}
+            found.append((f"{instance.name}_{number}", block, nets))
+    return found
+
+
+# PLACEMENT
+
+def _rows(sizes, order, breaks):
+    """Stack rows of blocks bottom up; returns {index: (x, y)} and the overall size."""
+    rows, start = [], 0
+    for stop in list(breaks) + [len(order)]:
+        rows.append(order[start:stop])
+        start = stop
+    widths = [sum(sizes[i][0] for i in row) + GAP * (len(row) - 1) for row in rows]
+    width = max(widths)
+    places, y = {}, 0
+    for row, row_width in zip(rows, widths):
+        x = (width - row_width) // 2
+        height = max(sizes[i][1] for i in row)
+        for i in row:
+            places[i] = (x, y + (height - sizes[i][1]) // 2)
+            x += sizes[i][0] + GAP
+        y += height + GAP
+    return places, (width, y - GAP)
+
+
+def place(found):
+    """Pick the row split and order of the blocks with the smallest bounding box."""
+    sizes = [(block.cell.bbox().width(), block.cell.bbox().height()) for _, block, _ in found]
+    names = [name for name, _, _ in found]
+    ladder = [i for i, name in enumerate(names) if name.startswith("XLAD")]
+    folders = [i for i, name in enumerate(names) if name.startswith("XF")]
+    others = [i for i in range(len(names)) if i not in ladder + folders]
+    first, second = folders[: len(folders) // 2], folders[len(folders) // 2:]
+    orders = [first[::-1] + ladder + second + others,
+              first[::-1] + ladder + second[::-1] + others,
+              others + first[::-1] + ladder + second,
+              first + second + ladder + others]
+    best = None
+    for order in orders:
+        for count in range(len(order)):
+            for breaks in itertools.combinations(range(1, len(order)), count):
+                places, (width, height) = _rows(sizes, order, breaks)
+                if max(width, height) > 2.5 * min(width, height):
+                    continue
+                if best is None or width * height < best[0]:
+                    best = (width * height, places, (width, height))
+    return best[1], best[2]
+
+
+# TOP CELL
+
+def build(layout, chosen, blocks):
+    found = pieces(chosen, blocks)
+    places, (width, height) = place(found)
+
+    top = layout.create_cell(chosen.cell)
+    margin = RING_GAP + RING + 125
+    pins = {}
+    for index, (name, block, nets) in enumerate(found):
+        box = block.cell.bbox()
+        x, y = (value // 10 * 10 for value in places[index])
+        # folder B and its loads are mirrored to face folder A across the ladder
+        mirror = name.startswith("XFB")
+        if mirror:
+            trans = db.Trans(db.Trans.M90, margin + x + box.right, margin + y - box.bottom)
+        else:
+            trans = db.Trans(margin + x - box.left, margin + y - box.bottom)
+        if any(value % route.GRID for value in (box.left, box.right, box.bottom)):
+            raise SystemExit(f"{name}: the bounding box of {block.cell.name} is off the 5 nm grid")
+        top.insert(db.CellInstArray(block.cell.cell_index(), trans))
+        for pin, boxes in block.pins.items():
+            pins.setdefault(nets[pin], []).extend(trans * b for b in boxes)
+
+    outer = db.Box(0, 0, width + 2 * margin, height + 2 * margin)
+    pins.setdefault("VSS", []).append(route.guard_ring(top, layout, outer))
+
+    area = outer.enlarged(-RING // 2, -RING // 2)
+    missing = set(circuit.top(chosen).nets()) - set(pins)
+    if missing:
+        raise SystemExit(f"no block pin carries the nets {', '.join(sorted(missing))}")
+    route.route(top, layout, area, pins, list(circuit.TOP_PORTS))
+    build.pins = pins
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the fold_slice layout.")
+    parser.add_argument("design")
+    parser.add_argument("gds")
+    parser.add_argument("--devices", default=os.environ.get("GERFOLD_DEVICES", "build/layout/devices"))
+    options = parser.parse_args()
+
+    started = time.time()
+    chosen = design.load(options.design)
+    devices = os.path.abspath(options.devices)
+    os.makedirs(devices, exist_ok=True)
+    os.environ["GERFOLD_DEVICES"] = devices
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = build(layout, chosen, draw_blocks(layout, chosen, devices))
+
+    os.makedirs(os.path.dirname(os.path.abspath(options.gds)), exist_ok=True)
+    saving = db.SaveLayoutOptions()
+    saving.select_cell(top.cell_index())
+    layout.write(options.gds, saving)
+    box = top.dbbox()
+    print(f"{options.gds}: {top.name} {box.width():.2f} x {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2, {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,148 @@
+import math
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from gerfold import benches, design
+
+DESIGN = "designs/fold_slice.toml"
+LIMITS = "signoff/fold_slice.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return design.load(DESIGN)
+
+
+def printed(text):
+    return set(re.findall(r"^\s*print (\w+)", text, re.M))
+
+
+# IDEAL POSITIONS
+def test_ideal_crossings_by_hand(chosen):
+    ideal = {name: value for name, _, value in benches.crossings(chosen)}
+    assert len(ideal) == 12
+    # taps at REFLO + (t + 0.5) x 25 mV, I halfway between A and B
+    assert ideal["a1"] == pytest.approx(0.6325)
+    assert ideal["b1"] == pytest.approx(0.6575)
+    assert ideal["i1"] == pytest.approx(0.645)
+    assert ideal["a4"] == pytest.approx(1.2325)
+    assert ideal["b4"] == pytest.approx(1.2575)
+
+
+def test_sweep_covers_every_window(chosen):
+    start, stop = benches.sweep(chosen)
+    for _, _, ideal in benches.crossings(chosen):
+        assert start < ideal - benches.WINDOW and ideal + benches.WINDOW < stop
+
+
+# FIGURES OF THE LOCKED ROWS
+def test_every_locked_figure_is_printed(chosen):
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    decks = {"crossing": benches.crossing(chosen), "bandwidth": benches.bandwidth(chosen)}
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        if bench in decks:
+            assert figure in printed(decks[bench]), row["name"]
+
+
+def test_output_loads(chosen):
+    for make in (benches.crossing, benches.bandwidth):
+        loads = re.findall(r"^CL\w+ (\w+) VSS 50f$", make(chosen), re.M)
+        assert sorted(loads) == sorted(p for pair in benches.OUTPUTS.values() for p in pair)
+
+
+def test_may_fail_names_every_search(chosen):
+    text = benches.crossing(chosen)
+    searched = set(re.findall(r"^meas dc (x_\w+) when", text, re.M))
+    assert searched == set(benches.may_fail(chosen))
+
+
+def test_write_refuses_nothing_partial(chosen, tmp_path):
+    paths = benches.write(chosen, str(tmp_path / "benches"))
+    assert sorted(p.rsplit("/", 1)[1] for p in paths) == ["bandwidth.sp", "crossing.sp", "ladder.sp"]
+
+
+# SEARCH ON A KNOWN TRANSFER
+# A behavioural stand-in for the slice: each output pair crosses once, at a chosen
+# input, with a tanh of known slope, so the bench's figures can be worked by hand.
+AMPLITUDE = 0.2
+SPREAD = 0.05
+
+
+def stand_in(zeros, series=None):
+    lines = [".subckt fold_slice VDD VSS VIN REFLO REFHI REFBOT IBIAS "
+             "OUTA_P OUTA_N OUTI_P OUTI_N OUTB_P OUTB_N"]
+    for output, zero in zeros.items():
+        p, n = benches.OUTPUTS[output]
+        sense = -1 if output == "b" else 1
+        source = f"{p}_SOURCE" if series else p
+        if series:
+            lines.append(f"RS{p} {source} {p} {series}")
+        lines.append(f"B{p} {source} VSS V = 0.75 + {sense * AMPLITUDE / 2}"
+                     f" * tanh((V(VIN) - V(REFLO) + {design.load(DESIGN).reflo} - {zero}) / {SPREAD})")
+        lines.append(f"R{n} {n} VSS 1")
+        lines.append(f"I{n} VSS {n} 0.75")
+    lines += ["RIB IBIAS VSS 1meg", "RHI REFHI VSS 100k", ".ends"]
+    return "\n".join(lines)
+
+
+def run_stand_in(chosen, tmp_path, zeros, bench=benches.crossing, series=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = bench(chosen).split("\n", 1)
+    text = deck[0] + "\n.param vdd=1.5 slice_pos=0\n" + stand_in(zeros, series) + "\n" + deck[1]
+    path = tmp_path / "stand_in.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                            timeout=120, cwd=tmp_path)
+    values = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)$", result.stdout, re.M):
+        values[name] = float(value)
+    return values
+
+
+def test_search_inside_and_outside_the_window(chosen, tmp_path):
+    ideal = {name: value for name, _, value in benches.crossings(chosen)}
+    zeros = {"a": ideal["a1"] + 0.099,    # just inside the window of a1
+             "i": ideal["i1"] - 0.101,    # just outside the window of i1, in no other
+             "b": ideal["b1"] - 0.0004}
+    values = run_stand_in(chosen, tmp_path, zeros)
+
+    assert values["zc_a1_mv"] == pytest.approx(99.0, abs=0.05)
+    assert values["zc_b1_mv"] == pytest.approx(-0.4, abs=0.05)
+    assert "zc_i1_mv" not in values
+    for name in ("zc_a2_mv", "zc_i3_mv", "zc_b4_mv"):
+        assert name not in values
+
+    # slope at the crossing found, with its sign; B falls
+    peak = AMPLITUDE / 2 / SPREAD
+    assert values["slope_a1_signed"] == pytest.approx(peak, rel=0.01)
+    assert values["slope_b1_signed"] == pytest.approx(-peak, rel=0.01)
+    assert values["slope_b1"] == pytest.approx(peak, rel=0.01)
+
+    # no crossing found: slope at the ideal position, 101 mV from the zero
+    expected = peak / math.cosh(0.101 / SPREAD) ** 2
+    assert values["slope_i1_signed"] == pytest.approx(expected, rel=0.02)
+
+
+def test_supply_current_is_the_largest_draw(chosen, tmp_path):
+    values = run_stand_in(chosen, tmp_path, {"a": 0.7, "i": 0.7, "b": 0.7})
+    # 1.42 V on 100 kOhm from REFHI, IBIAS's 2 uA from VDD into 1 MOhm
+    assert values["idd_ua"] == pytest.approx(14.2 + 2.0, abs=0.05)
+
+
+def test_bandwidth_of_a_known_pole(chosen, tmp_path):
+    ideal = {name: value for name, _, value in benches.crossings(chosen)}
+    zeros = {"a": ideal["a1"], "i": ideal["i1"] - 0.101, "b": ideal["b1"]}
+    values = run_stand_in(chosen, tmp_path, zeros, benches.bandwidth, series="100k")
+    # 100 kOhm into the bench's 50 fF on the P pin, the N pin held
+    pole = 1 / (2 * math.pi * 100e3 * 50e-15) / 1e6
+    assert values["bw_a1_mhz"] == pytest.approx(pole, rel=0.02)
+    assert values["bw_b1_mhz"] == pytest.approx(pole, rel=0.02)
+    # taken at the ideal position where no crossing was found
+    assert values["bw_i1_mhz"] == pytest.approx(pole, rel=0.02)

@@ -1,0 +1,44 @@
+# gerfold
+
+gerfold sizes the fine front end of a 6-bit folding and interpolating ADC on the SKY130 process and proves each sizing on a laid-out block. The block is fold_slice: two 4-times folders of cross-coupled nfet_01v8_lvt pairs with res_high_po loads, the reference ladder with its extension below REFLO, a ring-closed resistive interpolator that gives a third output between the two folders, and a bias mirror, at a 1.5 V supply. The architecture follows Design of a CMOS 6-bit Folding and Interpolating Analog to Digital Converter (Chapters 1 and 2).
+
+From a design file (designs/fold_slice.toml) gerfold writes the netlist of every cell and the ngspice testbenches, and is to build the layout from Magic's sky130 device generators placed and wired in klayout.db. The first design file holds sizes chosen by hand. The xschem schematics, most of the layout and the sizer are not built yet; signoff/pending lists every open part.
+
+## Sign-off
+
+The block is judged by `signoff`, a sign-off command installed on the design machine, which the project needs but does not contain. It runs the kit's DRC, LVS and extraction, and simulates every row of the locked specification (signoff/fold_slice.limits.toml) on the extracted netlist at every corner. Only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in signoff/pending.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 with numpy, scipy, sympy, klayout and pytest (from PyPI) | the package, layout scripts and tests |
+| xschem with the sky130A xschemrc | schematics and the LVS netlist |
+| ngspice with sky130A's combined model library | testbenches |
+| Magic with the sky130A tech file | device generation |
+| signoff | DRC, LVS, extraction, specification |
+
+The kit must be under $PDK_ROOT (sky130A).
+
+## Set-up on a fresh machine
+
+Build the default design and run the sign-off, leaving the GDS, netlists, benches and the signoff report (build/signoff/fold_slice/report.json) in build/:
+
+    python3 -m pip install -e '.[test]' && make signoff
+
+Run the tests:
+
+    python3 -m pip install -e '.[test]' && python3 -m pytest -q
+
+The whole CI job, including the installs, is `bash .ci/run`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| designs/ | design files (every device size and value) |
+| gerfold/ | the package: design file reader, cell descriptions, xschem writer, testbenches |
+| layout/ | Magic device scripts and the klayout.db placement and wiring |
+| signoff/ | the locked specification, the signoff configuration and the list of open items |
+| tests/ | unit tests |
+| doc/ | design review table and recorded runs |

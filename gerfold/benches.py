@@ -56,7 +56,7 @@ def _circuit(chosen, ac=False, shifted=True):
 
 
 def _search(chosen):
-    """Control lines that find each crossing and its signed slope on the dc plot."""
+    """Control lines that find each crossing on the dc plot, or fall back to its ideal position."""
     lines = []
     for output, (p, n) in OUTPUTS.items():
         lines.append(f"let diff_{output} = v({p}) - v({n})")

@@ -62,6 +62,13 @@ def test_may_fail_names_every_search(chosen):
     assert searched == set(benches.may_fail(chosen))
 
 
+def test_configuration_lists_the_same_searches(chosen):
+    with open("signoff/fold_slice.toml", "rb") as handle:
+        entries = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    for name in ("crossing", "bandwidth"):
+        assert sorted(entries[name]["may_fail"]) == sorted(benches.may_fail(chosen)), name
+
+
 def test_write_refuses_nothing_partial(chosen, tmp_path):
     paths = benches.write(chosen, str(tmp_path / "benches"))
     assert sorted(p.rsplit("/", 1)[1] for p in paths) == ["bandwidth.sp", "crossing.sp", "ladder.sp"]

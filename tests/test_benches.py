@@ -69,7 +69,7 @@ def test_configuration_lists_the_same_searches(chosen):
         assert sorted(entries[name]["may_fail"]) == sorted(benches.may_fail(chosen)), name
 
 
-def test_write_refuses_nothing_partial(chosen, tmp_path):
+def test_write_gives_three_decks(chosen, tmp_path):
     paths = benches.write(chosen, str(tmp_path / "benches"))
     assert sorted(p.rsplit("/", 1)[1] for p in paths) == ["bandwidth.sp", "crossing.sp", "ladder.sp"]
 

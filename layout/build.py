@@ -89,6 +89,10 @@ def place(found):
 
 # TOP CELL
 
+def _even(value):
+    return -(-value // 10) * 10
+
+
 def build(layout, chosen, blocks):
     found = pieces(chosen, blocks)
     places, (width, height) = place(found)
@@ -111,7 +115,7 @@ def build(layout, chosen, blocks):
         for pin, boxes in block.pins.items():
             pins.setdefault(nets[pin], []).extend(trans * b for b in boxes)
 
-    outer = db.Box(0, 0, width + 2 * margin, height + 2 * margin)
+    outer = db.Box(0, 0, _even(width + 2 * margin), _even(height + 2 * margin))
     pins.setdefault("VSS", []).append(route.guard_ring(top, layout, outer))
 
     area = outer.enlarged(-RING // 2, -RING // 2)

@@ -55,17 +55,17 @@ def guard_ring(cell, layout, outer, width=600):
         points = []
         for y in (ring.bottom + middle, ring.top - middle):
             count = (ring.width() - 2 * middle) // step
-            start = ring.center().x - count * step // 2
+            start = (ring.center().x - count * step // 2) // GRID * GRID
             points += [(start + k * step, y) for k in range(count + 1)]
         for x in (ring.left + middle, ring.right - middle):
             count = (ring.height() - 2 * middle - 2 * step) // step
-            start = ring.center().y - count * step // 2
+            start = (ring.center().y - count * step // 2) // GRID * GRID
             points += [(x, start + k * step) for k in range(count + 1)]
         for x, y in points:
             shapes(layer).insert(_square(x, y, half))
 
     # met2 landing on the bottom side
-    x, y = ring.center().x, ring.bottom + middle
+    x, y = ring.center().x // GRID * GRID, ring.bottom + middle
     pad = _square(x, y, 400)
     shapes(MET2).insert(pad)
     for dx in (-230, 230):

@@ -8,7 +8,7 @@ TOP_PORTS = ["VDD", "VSS", "VIN", "REFLO", "REFHI", "REFBOT", "IBIAS",
 
 @dataclass
 class Device:
-    """A kit device. Pins are in the order of the kit's xschem symbol."""
+    """A kit device, its pins keyed by the names on the kit's xschem symbol."""
     name: str
     model: str
     pins: dict

@@ -2,21 +2,57 @@
 
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 
-from gerfold import benches, circuit, design, spice
+from gerfold import benches, circuit, design, xschem
+
+
+def _stage(chosen, cells, staging):
+    """Writes and netlists every view under staging, and checks the netlist against the cells."""
+    views = os.path.join(staging, "xschem")
+    xschem.write(chosen, cells, views)
+
+    text = xschem.netlist(chosen.kit, os.path.join(views, f"{chosen.cell}.sch"),
+                          os.path.join(staging, "netlist"), f"{chosen.cell}.spice")
+    problems = xschem.check(text, cells)
+    if problems:
+        raise xschem.EmitError("the xschem netlist differs from the cells\n" + "\n".join(problems[:20]))
+
+    for bench in ("crossing", "bandwidth"):
+        xschem.netlist(chosen.kit, os.path.join(views, f"tb_{bench}.sch"), views,
+                       f"tb_{bench}.spice", settings=xschem.VIEW_SETTINGS)
+    benches.write(chosen, os.path.join(staging, "benches"))
 
 
 def emit(args):
     chosen = design.load(args.design)
     cells = circuit.cells(chosen)
-    os.makedirs(os.path.join(args.build, "netlist"), exist_ok=True)
-    path = os.path.join(args.build, "netlist", f"{chosen.cell}.spice")
-    with open(path, "w") as handle:
-        handle.write(spice.netlist(cells))
-    print(f"wrote {path}")
-    for path in benches.write(chosen, os.path.join(args.build, "benches")):
-        print(f"wrote {path}")
+
+    # Everything is written to a scratch folder first, so a failed run leaves the build
+    # folder as it was. The netlists' path comments are turned to the build folder.
+    with tempfile.TemporaryDirectory(prefix="gerfold-") as scratch:
+        staging = os.path.realpath(scratch)
+        try:
+            _stage(chosen, cells, staging)
+        except xschem.EmitError as error:
+            print(f"gerfold: {error}", file=sys.stderr)
+            return 1
+        final = os.path.abspath(args.build)
+        for folder in ("xschem", "netlist", "benches"):
+            os.makedirs(os.path.join(final, folder), exist_ok=True)
+            for name in sorted(os.listdir(os.path.join(staging, folder))):
+                source = os.path.join(staging, folder, name)
+                target = os.path.join(final, folder, name)
+                if name.endswith(".spice"):
+                    with open(source) as handle:
+                        text = handle.read().replace(staging, final)
+                    with open(target, "w") as handle:
+                        handle.write(text)
+                else:
+                    shutil.copyfile(source, target)
+                print(f"wrote {os.path.join(args.build, folder, name)}")
     return 0
 
 

@@ -2,7 +2,9 @@
 
 gerfold sizes the fine front end of a 6-bit folding and interpolating ADC on the SKY130 process and proves each sizing on a laid-out block. The block is fold_slice: two 4-times folders of cross-coupled nfet_01v8_lvt pairs with res_high_po loads, the reference ladder with its extension below REFLO, a ring-closed resistive interpolator that gives a third output between the two folders, and a bias mirror, at a 1.5 V supply. The architecture follows Design of a CMOS 6-bit Folding and Interpolating Analog to Digital Converter (Chapters 1 and 2).
 
-From a design file (designs/fold_slice.toml) gerfold writes the netlist of every cell and the ngspice testbenches, and is to build the layout from Magic's sky130 device generators placed and wired in klayout.db. The first design file holds sizes chosen by hand. The xschem schematics, most of the layout and the sizer are not built yet; signoff/pending lists every open part.
+From a design file (designs/fold_slice.toml) gerfold writes xschem schematics and symbols of every cell and of two testbenches into build/xschem/, netlists them with xschem in batch mode (build/netlist/fold_slice.spice is the LVS schematic) and writes the ngspice decks that signoff runs. The layout is built from Magic's sky130 device generators, placed and wired in klayout.db. The first design file holds sizes chosen by hand, and the sizer is not built yet. signoff/pending lists every open part.
+
+The schematics use our own symbols, which xschem finds from its working folder, so open them with xschem started in build/xschem.
 
 ## Sign-off
 

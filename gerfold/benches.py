@@ -6,7 +6,7 @@ from gerfold.circuit import TOP_PORTS, tap_net
 
 OUTPUTS = {"a": ("OUTA_P", "OUTA_N"), "i": ("OUTI_P", "OUTI_N"), "b": ("OUTB_P", "OUTB_N")}
 LOAD = "50f"             # each output pin to VSS
-STEP = 1e-3             # V, input sweep step
+STEP = 1e-3               # V, input sweep step
 WINDOW = 0.1             # V, half a fold each side of the ideal crossing
 MARGIN = 0.02            # V, sweep beyond the outermost windows
 

@@ -37,4 +37,5 @@ its zero, so we widened the step to 1 mV. We compared both steps with
 ``signoff sim signoff/fold_slice.toml crossing --corner tt --schematic --samples 0 --at slice_pos=6``
 on the hand-sized design. No crossing moved by more than 0.1 uV, and the slopes changed in the
 fourth digit. One run took 17.5 s at 0.25 mV and 5.0 s at 1 mV, measured around the whole
-command. The mismatch rows need 410 runs of this deck, so the wider step keeps CI within its hour.
+command. The mismatch rows alone need 400 runs of this deck (40 samples at five corners and two
+slice positions), so the wider step matters for the length of CI.

@@ -1,5 +1,4 @@
 import argparse
-import itertools
 import os
 import sys
 import time
@@ -44,12 +43,20 @@ def pieces(chosen, blocks):
 
 # PLACEMENT
 
-def _rows(sizes, order, breaks):
-    """Stack rows of blocks bottom up; returns {index: (x, y)} and the overall size."""
-    rows, start = [], 0
-    for stop in list(breaks) + [len(order)]:
-        rows.append(order[start:stop])
-        start = stop
+def _partitions(items):
+    """Every split of items into unordered groups."""
+    if not items:
+        yield []
+        return
+    first, rest = items[0], items[1:]
+    for split in _partitions(rest):
+        yield [[first]] + split
+        for k in range(len(split)):
+            yield split[:k] + [[first] + split[k]] + split[k + 1:]
+
+
+def _stack(sizes, rows):
+    """Stack rows of blocks bottom up, each row centred; returns {index: (x, y)} and the overall size."""
     widths = [sum(sizes[i][0] for i in row) + GAP * (len(row) - 1) for row in rows]
     width = max(widths)
     places, y = {}, 0
@@ -64,27 +71,31 @@ def _rows(sizes, order, breaks):
 
 
 def place(found):
-    """Pick the row split and order of the blocks with the smallest bounding box."""
+    """Split the blocks into rows with the smallest bounding box.
+
+    Rows run from folder A at the bottom to folder B at the top, with the ladder between them,
+    so the tap and output nets stay short. Within a row the blocks keep the order of found.
+    """
     sizes = [(block.cell.bbox().width(), block.cell.bbox().height()) for _, block, _ in found]
     names = [name for name, _, _ in found]
-    ladder = [i for i, name in enumerate(names) if name.startswith("XLAD")]
-    folders = [i for i, name in enumerate(names) if name.startswith("XF")]
-    others = [i for i in range(len(names)) if i not in ladder + folders]
-    first, second = folders[: len(folders) // 2], folders[len(folders) // 2:]
-    orders = [first[::-1] + ladder + second + others,
-              first[::-1] + ladder + second[::-1] + others,
-              others + first[::-1] + ladder + second,
-              first + second + ladder + others]
+
+    def rank(row):
+        heights = [0 if names[i].startswith("XFA") else 3 if names[i].startswith("XFB") else 1.5
+                   for i in row]
+        return sum(heights) / len(heights)
+
     best = None
-    for order in orders:
-        for count in range(len(order)):
-            for breaks in itertools.combinations(range(1, len(order)), count):
-                places, (width, height) = _rows(sizes, order, breaks)
-                if max(width, height) > 2.5 * min(width, height):
-                    continue
-                if best is None or width * height < best[0]:
-                    best = (width * height, places, (width, height))
-    return best[1], best[2]
+    for split in _partitions(list(range(len(found)))):
+        rows = sorted((sorted(row) for row in split), key=lambda row: (rank(row), row))
+        widths = [sum(sizes[i][0] for i in row) + GAP * (len(row) - 1) for row in rows]
+        width = max(widths)
+        height = sum(max(sizes[i][1] for i in row) for row in rows) + GAP * (len(rows) - 1)
+        if max(width, height) > 2.5 * min(width, height):
+            continue
+        key = (width * height, len(rows))
+        if best is None or key < best[0]:
+            best = (key, rows)
+    return _stack(sizes, best[1])
 
 
 # TOP CELL

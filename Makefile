@@ -3,7 +3,7 @@ DESIGN ?= designs/fold_slice.toml
 BUILD ?= build
 CONFIG ?= signoff/fold_slice.toml
 
-.PHONY: all emit layout signoff test clean
+.PHONY: all emit layout extract signoff test clean
 
 all: emit layout
 
@@ -13,7 +13,13 @@ emit:
 layout:
 	$(PYTHON) layout/build.py $(DESIGN) $(BUILD)/gds/fold_slice.gds
 
-signoff: emit layout
+# Magic's extraction, with the MOS fingers turned to the schematic's drains for ngspice
+extract:
+	signoff extract $(CONFIG) fold_slice
+	$(PYTHON) -m gerfold orient $(BUILD)/extracted/fold_slice.spice $(BUILD)/netlist/fold_slice.spice \
+		-o $(BUILD)/extracted/fold_slice_oriented.spice
+
+signoff: emit layout extract
 	signoff run $(CONFIG)
 
 test:

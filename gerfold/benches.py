@@ -1,14 +1,15 @@
 """ngspice testbenches of the slice, written as plain decks for signoff."""
 
+import math
 import os
 
 from gerfold.circuit import TOP_PORTS, tap_net
 
 OUTPUTS = {"a": ("OUTA_P", "OUTA_N"), "i": ("OUTI_P", "OUTI_N"), "b": ("OUTB_P", "OUTB_N")}
 LOAD = "50f"             # each output pin to VSS
-STEP = 1e-3               # V, input sweep step
+STEP = 6.25e-3            # V, input sweep step, a quarter of the tap step
 WINDOW = 0.1             # V, half a fold each side of the ideal crossing
-MARGIN = 0.02            # V, sweep beyond the outermost windows
+MARGIN = 6.25e-3           # V, sweep beyond the outermost windows
 
 
 def crossings(chosen):
@@ -24,10 +25,21 @@ def crossings(chosen):
 
 
 def sweep(chosen):
+    """Start and stop of the input sweep, on a grid that holds the edge of every search window.
+
+    ngspice's meas only looks at sweep points inside from and to, so a window edge between two
+    points would narrow the search by up to one step.
+    """
     ideals = [ideal for _, _, ideal in crossings(chosen)]
-    start = round((min(ideals) - WINDOW - MARGIN) / STEP) * STEP
-    stop = round((max(ideals) + WINDOW + MARGIN) / STEP) * STEP
-    return start, stop
+    start = min(ideals) - WINDOW - MARGIN
+    for ideal in ideals:
+        for edge in (ideal - WINDOW, ideal + WINDOW):
+            steps = (edge - start) / STEP
+            if abs(steps - round(steps)) > 1e-6:
+                raise ValueError(f"the search window edge at {edge:.6g} V is off the "
+                                 f"{STEP * 1000:g} mV sweep grid")
+    count = math.ceil((max(ideals) + WINDOW + MARGIN - start) / STEP - 1e-6)
+    return start, start + count * STEP
 
 
 def _volts(value):
@@ -52,6 +64,11 @@ def _circuit(chosen, ac=False, shifted=True):
     for pins in OUTPUTS.values():
         for pin in pins:
             lines.append(f"CL{pin} {pin} VSS {LOAD}")
+
+    # Offsets are read to a few microvolts on outputs near 1 V, which the default reltol of
+    # 1e-3 does not hold between sweep points. KLU factors the extracted netlist's matrix
+    # about 1.6 times faster than SPARSE.
+    lines.append(".options klu reltol=1e-4")
     return lines
 
 
@@ -85,7 +102,7 @@ def crossing(chosen):
     start, stop = sweep(chosen)
     lines = [f"{chosen.cell} crossing bench"]
     lines += _circuit(chosen)
-    lines += ["", ".control", "set num_threads=1",
+    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4",
               f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}"]
     lines += _search(chosen)
     lines.append("")
@@ -111,7 +128,7 @@ def bandwidth(chosen):
     start, stop = sweep(chosen)
     lines = [f"{chosen.cell} bandwidth bench"]
     lines += _circuit(chosen, ac=True)
-    lines += ["", ".control", "set num_threads=1",
+    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4",
               f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}"]
     lines += _search(chosen)
     for name, output, _ in crossings(chosen):
@@ -134,7 +151,7 @@ def ladder(chosen):
     """Tap voltages of the ladder inside the slice against their ideal values."""
     lines = [f"{chosen.cell} ladder bench"]
     lines += _circuit(chosen, shifted=False)
-    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4", "op"]
     for tap in chosen.used_taps:
         net = tap_net(tap).lower()
         ideal = f"({_volts(chosen.tap_voltage(tap))} + v(shift))"

@@ -6,7 +6,7 @@ import shutil
 import sys
 import tempfile
 
-from gerfold import benches, circuit, design, xschem
+from gerfold import benches, circuit, design, orient, xschem
 
 
 def _stage(chosen, cells, staging):
@@ -56,6 +56,22 @@ def emit(args):
     return 0
 
 
+def orient_netlist(args):
+    try:
+        with open(args.extracted) as handle:
+            extracted = handle.read()
+        with open(args.schematic) as handle:
+            schematic = handle.read()
+    except OSError as error:
+        raise orient.OrientError(str(error))
+    text, swapped = orient.orient(extracted, schematic, args.cell)
+    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    print(f"wrote {args.output} ({swapped} devices turned)")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gerfold")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -63,9 +79,15 @@ def main(argv=None):
     p.add_argument("design", nargs="?", default="designs/fold_slice.toml")
     p.add_argument("--build", default="build")
     p.set_defaults(run=emit)
+    p = sub.add_parser("orient", help="turn the MOS devices of an extracted netlist to the schematic's drains")
+    p.add_argument("extracted")
+    p.add_argument("schematic")
+    p.add_argument("--cell", default="fold_slice")
+    p.add_argument("-o", "--output", required=True)
+    p.set_defaults(run=orient_netlist)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except design.DesignError as error:
+    except (design.DesignError, orient.OrientError) as error:
         print(f"gerfold: {error}", file=sys.stderr)
         return 1

@@ -113,6 +113,15 @@ def run_stand_in(chosen, tmp_path, zeros, bench=benches.crossing, series=None):
     return values
 
 
+def interpolated_zero(chosen, zero):
+    """The zero that a straight line between the two sweep points around it gives."""
+    start, _ = benches.sweep(chosen)
+    below = start + math.floor((zero - start) / benches.STEP) * benches.STEP
+    above = below + benches.STEP
+    low, high = (math.tanh((x - zero) / SPREAD) for x in (below, above))
+    return below - low * (above - below) / (high - low)
+
+
 def test_search_inside_and_outside_the_window(chosen, tmp_path):
     ideal = {name: value for name, _, value in benches.crossings(chosen)}
     zeros = {"a": ideal["a1"] + 0.099,    # just inside the window of a1
@@ -120,8 +129,10 @@ def test_search_inside_and_outside_the_window(chosen, tmp_path):
              "b": ideal["b1"] - 0.0004}
     values = run_stand_in(chosen, tmp_path, zeros)
 
-    assert values["zc_a1_mv"] == pytest.approx(99.0, abs=0.05)
-    assert values["zc_b1_mv"] == pytest.approx(-0.4, abs=0.05)
+    for name, output in (("a1", "a"), ("b1", "b")):
+        expected = (interpolated_zero(chosen, zeros[output]) - ideal[name]) * 1000
+        assert values[f"zc_{name}_mv"] == pytest.approx(expected, abs=0.002)
+    assert values["zc_a1_mv"] == pytest.approx(99.0, abs=0.01)
     assert "zc_i1_mv" not in values
     for name in ("zc_a2_mv", "zc_i3_mv", "zc_b4_mv"):
         assert name not in values

@@ -15,7 +15,7 @@ layout:
 
 # Magic's extraction, with the MOS fingers turned to the schematic's drains for ngspice
 extract:
-	signoff extract $(CONFIG) fold_slice
+	signoff extract -D extracted= $(CONFIG) fold_slice
 	$(PYTHON) -m gerfold orient $(BUILD)/extracted/fold_slice.spice $(BUILD)/netlist/fold_slice.spice \
 		-o $(BUILD)/extracted/fold_slice_oriented.spice
 

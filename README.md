@@ -4,6 +4,8 @@ gerfold sizes the fine front end of a 6-bit folding and interpolating ADC on the
 
 From a design file (designs/fold_slice.toml) gerfold writes xschem schematics and symbols of every cell and of two testbenches into build/xschem/, netlists them with xschem in batch mode (build/netlist/fold_slice.spice is the LVS schematic) and writes the ngspice decks that signoff runs. The layout is built from Magic's sky130 device generators, placed and wired in klayout.db. The first design file holds sizes chosen by hand, and the sizer is not built yet. signoff/pending lists every open part.
 
+`make extract` runs `signoff extract` and then `python3 -m gerfold orient`, which turns every MOS finger of Magic's netlist to the drain and source of the schematic. signoff/fold_slice.toml names that netlist as the extracted one, so signoff checks it against the schematic and simulates every row on it. doc/benches.rst gives the reason, a fivefold slower dc sweep with half of the fingers reversed.
+
 The schematics use our own symbols, which xschem finds from its working folder, so open them with xschem started in build/xschem.
 
 ## Sign-off
@@ -43,4 +45,4 @@ The whole CI job, including the installs, is `bash .ci/run`.
 | layout/ | Magic device scripts and the klayout.db placement and wiring |
 | signoff/ | the locked specification, the signoff configuration and the list of open items |
 | tests/ | unit tests |
-| doc/ | design review table and recorded runs |
+| doc/ | design review table, testbench notes and recorded runs |

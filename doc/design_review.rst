@@ -20,7 +20,9 @@ A row of the locked specification is named as in signoff/fold_slice.limits.toml.
      - critical
      - The bottom dummy pair steers its tail to the node that carries 2 or 3 tails
        (pair 0 in the folder cell).
-     - Crossing bench, all 12 crossings found (error rows at both slice positions).
+     - Crossing bench, all 12 crossings found (error rows at both slice positions). In the
+       first whole signoff run on the extracted netlist every crossing was found at every
+       corner and both slice positions (doc/ci_run.rst).
    * - 2
      - With a fixed bias the slow corners raise the load drop by about 18 %, and the top
        pair drops out of saturation at ss_hot, slice_pos 6.
@@ -87,7 +89,8 @@ A row of the locked specification is named as in signoff/fold_slice.limits.toml.
      - 400 mismatch runs take 22 to 27 minutes on two cores.
      - critical
      - No fault reruns the sigma rows.
-     - The timed whole CI run, not made yet because the layout is not built.
+     - The timed whole CI run on two cores (doc/ci_run.rst) took 20.3 minutes, 20 of them
+       in the specification rows.
    * - 13
      - At the 1.425 V stress supply the top slope collapses.
      - major

@@ -1,0 +1,38 @@
+CI run
+======
+
+We timed one whole CI run on two cores, on a clean clone of commit dd5e55e beside the project
+with an empty HOME::
+
+    git clone . ../clean && cd ../clean && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+
+It exited 0 after 1218 s (20.3 minutes), with ``SIGNOFF OPEN`` as the last line of
+``signoff run``. Every failing row was in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - pip install, ``make emit layout extract``
+     - 10
+   * - tests (30)
+     - 1
+   * - signoff lock, drc, lvs, pex
+     - 15
+   * - signoff spec (crossing and bandwidth benches, 420 runs)
+     - 1200
+
+The specification rows take nearly all of the time. Of them, the 400 mismatch runs of the
+crossing bench (40 samples at five corners and two slice positions) are the bulk. doc/benches.rst
+gives the run time of one crossing run and how it was brought down.
+
+Results
+-------
+
+drc, lvs and pex passed, and the area row passed at 14679 um2 against 15000 um2. Every one of
+the 12 crossings was found at every corner and at both slice positions on the extracted
+netlist. The rows that pass are error_a2, error_i2, error_b2, supply_current (151.3 uA at most,
+against 200 uA) and area. The error rows of folds 1, 3 and 4 and every sigma, slope and
+bandwidth row fails, each with its worst figure in its signoff/pending row. The causes are the
+hand sizes and the plain mirror bias, which the sizer and the tracking bias cell replace.

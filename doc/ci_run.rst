@@ -34,5 +34,5 @@ drc, lvs and pex passed, and the area row passed at 14679 um2 against 15000 um2.
 the 12 crossings was found at every corner and at both slice positions on the extracted
 netlist. The rows that pass are error_a2, error_i2, error_b2, supply_current (151.3 uA at most,
 against 200 uA) and area. The error rows of folds 1, 3 and 4 and every sigma, slope and
-bandwidth row fails, each with its worst figure in its signoff/pending row. The causes are the
+bandwidth row fail, each with its worst figure in its signoff/pending row. The causes are the
 hand sizes and the plain mirror bias, which the sizer and the tracking bias cell replace.

@@ -7,9 +7,9 @@ from gerfold.circuit import TOP_PORTS, tap_net
 
 OUTPUTS = {"a": ("OUTA_P", "OUTA_N"), "i": ("OUTI_P", "OUTI_N"), "b": ("OUTB_P", "OUTB_N")}
 LOAD = "50f"             # each output pin to VSS
-STEP = 6.25e-3            # V, input sweep step, a quarter of the tap step
+STEP = 6.25e-3           # V, input sweep step, a quarter of the tap step
 WINDOW = 0.1             # V, half a fold each side of the ideal crossing
-MARGIN = 6.25e-3           # V, sweep beyond the outermost windows
+MARGIN = 6.25e-3         # V, sweep beyond the outermost windows
 
 
 def crossings(chosen):
@@ -151,7 +151,7 @@ def ladder(chosen):
     """Tap voltages of the ladder inside the slice against their ideal values."""
     lines = [f"{chosen.cell} ladder bench"]
     lines += _circuit(chosen, shifted=False)
-    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4", "op"]
+    lines += ["", ".control", "set num_threads=1", "op"]
     for tap in chosen.used_taps:
         net = tap_net(tap).lower()
         ideal = f"({_volts(chosen.tap_voltage(tap))} + v(shift))"

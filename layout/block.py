@@ -15,6 +15,17 @@ MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 
+# device layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+RPM = (86, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+
 
 @dataclass
 class Block:

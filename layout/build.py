@@ -87,15 +87,13 @@ def place(found):
     best = None
     for split in _partitions(list(range(len(found)))):
         rows = sorted((sorted(row) for row in split), key=lambda row: (rank(row), row))
-        widths = [sum(sizes[i][0] for i in row) + GAP * (len(row) - 1) for row in rows]
-        width = max(widths)
-        height = sum(max(sizes[i][1] for i in row) for row in rows) + GAP * (len(rows) - 1)
+        places, (width, height) = _stack(sizes, rows)
         if max(width, height) > 2.5 * min(width, height):
             continue
         key = (width * height, len(rows))
         if best is None or key < best[0]:
-            best = (key, rows)
-    return _stack(sizes, best[1])
+            best = (key, places, (width, height))
+    return best[1], best[2]
 
 
 # TOP CELL

@@ -4,7 +4,8 @@ import tempfile
 
 import klayout.db as db
 
-from layout.block import Block, LI1, MCON, MET1, MET2, VIA1
+from layout.block import (Block, DIFF, LI1, LICON, MCON, MET1, MET2, NSDM, NWELL, PSDM, TAP,
+                          VIA1)
 
 TCL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "mos_devices.tcl")
 
@@ -92,7 +93,7 @@ class Placed:
         self.half_w = um(mos.w) // 2
         self.half_l = um(mos.l) // 2
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
-        ring = cell.bbox_per_layer(layout.layer(65, 44))
+        ring = cell.bbox_per_layer(layout.layer(*TAP))
         self.ring_x = ring.right - RING_WIDTH // 2  # tap centre line
         self.ring_y = ring.top - RING_WIDTH // 2
         strips = [s.bbox() for s in cell.shapes(layout.layer(*MET1)).each()]
@@ -120,7 +121,7 @@ def bias_block(layout, chosen, devices):
 
     # NMOS pair shares one side of its guard rings
     nref = Placed(cell, layout, nref_cell, 0, 0, chosen.nref)
-    tap = layout.layer(65, 44)
+    tap = layout.layer(*TAP)
     nsink_x = nref.ring_x - nsink_cell.bbox_per_layer(tap).left - RING_WIDTH // 2
     nsink = Placed(cell, layout, nsink_cell, nsink_x, 0, chosen.nsink)
     for device in (nref, nsink):
@@ -169,13 +170,6 @@ def bias_block(layout, chosen, devices):
 
 
 # FOLDER CORE
-
-DIFF = (65, 20)
-TAP = (65, 44)
-LICON = (66, 44)
-NWELL = (64, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
 
 BAND = 500         # tap rings
 BUS = 400          # vertical met1 buses

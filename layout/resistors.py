@@ -1,15 +1,8 @@
 import klayout.db as db
 
 from gerfold import circuit
-from layout.block import Block, LI1, MCON, MET1, MET2, VIA1
+from layout.block import Block, LI1, LICON, MCON, MET1, MET2, NPC, POLY, PSDM, RPM, TAP, VIA1
 from layout.mos import generate, read_device
-
-TAP = (65, 44)
-LICON = (66, 44)
-POLY = (66, 20)
-PSDM = (94, 20)
-RPM = (86, 20)
-NPC = (95, 20)
 
 # Spacings in nm. Resistor to resistor is 0.21 um in both decks, but poly.9 of the
 # rule document asks 0.48 um and the kit's generator keeps 0.48 um in its own arrays.

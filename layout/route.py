@@ -5,11 +5,7 @@ import itertools
 
 import klayout.db as db
 
-from layout.block import MET1, MET2, MET3, MET4, MCON, VIA1, VIA2, VIA3, LI1
-
-TAP = (65, 44)
-LICON = (66, 44)
-PSDM = (94, 20)
+from layout.block import LI1, LICON, MCON, MET1, MET2, MET3, MET4, PSDM, TAP, VIA1, VIA2, VIA3
 LABEL = {MET3: (70, 5), MET4: (71, 5)}
 PIN = {MET3: (70, 16), MET4: (71, 16)}
 

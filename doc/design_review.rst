@@ -1,8 +1,8 @@
 Design review of the slice plan
 ===============================
 
-The plan of the slice was reviewed before any design work, and the review's findings are kept
-here with what this project does about each of them. The last column names the test or the
+The findings of Design review of the fold slice plan (table of findings) are kept here with
+what this project does about each of them. The last column names the test or the
 signoff row that covers a finding, or the row of signoff/pending under which it is still open.
 A row of the locked specification is named as in signoff/fold_slice.limits.toml.
 

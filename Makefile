@@ -3,7 +3,7 @@ DESIGN ?= designs/fold_slice.toml
 BUILD ?= build
 CONFIG ?= signoff/fold_slice.toml
 
-.PHONY: all emit layout extract signoff test clean
+.PHONY: all emit layout check-layout extract signoff test clean
 
 all: emit layout
 
@@ -12,6 +12,9 @@ emit:
 
 layout:
 	$(PYTHON) layout/build.py $(DESIGN) $(BUILD)/gds/fold_slice.gds
+
+check-layout:
+	$(PYTHON) layout/check.py $(BUILD)/gds/fold_slice.gds
 
 # Magic's extraction, with the MOS fingers turned to the schematic's drains for ngspice
 extract:

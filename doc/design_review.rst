@@ -65,8 +65,10 @@ A row of the locked specification is named as in signoff/fold_slice.limits.toml.
      - Crossings searched within 100 mV and listed as may_fail; slope and .ac bias taken
        at the crossing found or at the ideal position.
      - tests/test_benches.py (a zero 99 mV away is found, one 101 mV away is not, and the
-       slope and bandwidth are then taken at the ideal position). The planted faults are
-       open under gerfold:faults.
+       slope and bandwidth are then taken at the ideal position). The three planted faults
+       of the slice are [[fault]] entries (doc/faults.rst); the one that fails slope_a2 is
+       open under fold_slice:faults:load_quarter_unit_slope, and the sizer's fault under
+       gerfold:faults.
    * - 9
      - Magnitudes alone let an inverted output or a swapped P/N order pass the prediction
        check.

@@ -73,7 +73,8 @@ A missing or unreadable GDS, a GDS with no top cell, and one with no tap or no p
 On the slice it finds eleven closed rings (the outer ring, the NMOS and n-well rings of each
 folder core, four resistor arrays, and the bias block's n+ ring and shared p+ ring) and ten pair
 rows of 22 devices with both dummies, in about 1 s. tests/test_layout_check.py draws small
-layouts for each failing case.
+layouts for each failing case, and the fault entry pair_dummy_untied (doc/faults.rst) leaves one
+dummy of the slice untied and expects the check to fail.
 
 What the check does not hold:
 

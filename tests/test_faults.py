@@ -1,0 +1,101 @@
+import json
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+PATCHES = sorted(FAULTS.glob("*.patch"))
+
+with open(ROOT / "signoff" / "fold_slice.toml", "rb") as handle:
+    ENTRIES = tomllib.load(handle).get("fault", [])
+
+
+def patched(tmp_path, patch):
+    """A copy of the package and layout scripts with the patch applied."""
+    for folder in ("gerfold", "layout", "designs"):
+        shutil.copytree(ROOT / folder, tmp_path / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout
+    return tmp_path
+
+
+def cells_of(tree):
+    """Device pins and parameters of every cell, as the patched package describes them."""
+    script = (
+        "import json, sys\n"
+        f"sys.path.insert(0, {str(tree)!r})\n"
+        "from gerfold import circuit, design\n"
+        "chosen = design.load('designs/fold_slice.toml')\n"
+        "print(json.dumps({c.name: {d.name: [d.pins, {k: v for k, v in d.params.items()}]\n"
+        "                           for d in c.devices} for c in circuit.cells(chosen)}))\n")
+    result = subprocess.run([sys.executable, "-c", script], cwd=tree, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+# ENTRIES AND PATCHES
+
+def test_every_entry_names_a_patch_and_every_patch_is_used():
+    named = {entry["patch"] for entry in ENTRIES}
+    assert named, "signoff/fold_slice.toml lists no [[fault]]"
+    assert named == {str(path.relative_to(ROOT)) for path in PATCHES}
+    for entry in ENTRIES:
+        assert entry.get("build"), f"{entry['name']} has no build"
+        assert entry.get("fails") or (entry.get("command") and entry.get("says")), \
+            f"{entry['name']} names no check, nor a command and its message"
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
+def test_patch_says_it_is_a_test_bug(patch):
+    first = patch.read_text().splitlines()[0]
+    assert first.lower().startswith("deliberate test bug"), first
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
+def test_patch_applies_cleanly(tmp_path, patch):
+    patched(tmp_path, patch)
+
+
+# WHAT EACH PATCH CLAIMS
+
+def test_pair_half_width_halves_mr2_only(tmp_path):
+    clean = cells_of(ROOT)["folder"]
+    faulty = cells_of(patched(tmp_path, FAULTS / "pair_half_width.patch"))["folder"]
+    changed = {name for name in clean if clean[name] != faulty[name]}
+    assert changed == {"MR2"}
+    assert faulty["MR2"][1]["W"] == pytest.approx(clean["MR2"][1]["W"] / 2)
+    assert faulty["MR2"][1]["nf"] == clean["MR2"][1]["nf"] // 2
+
+
+def test_matched_load_fault_shortens_rlp5_only(tmp_path):
+    clean = cells_of(ROOT)
+    faulty = cells_of(patched(tmp_path, FAULTS / "load_quarter_unit_matched.patch"))
+    changed = {(cell, name) for cell in clean for name in clean[cell]
+               if clean[cell][name] != faulty[cell][name]}
+    assert changed == {("folder", "RLP5")}
+    assert faulty["folder"]["RLP5"][1]["L"] == pytest.approx(clean["folder"]["RLP5"][1]["L"] / 4)
+
+
+def test_matched_interpolator_fault_opens_rbp12_only(tmp_path):
+    clean = cells_of(ROOT)
+    faulty = cells_of(patched(tmp_path, FAULTS / "interpolator_open_matched.patch"))
+    changed = {(cell, name) for cell in clean for name in clean[cell]
+               if clean[cell][name] != faulty[cell][name]}
+    assert changed == {("interpolator", "RBP12")}
+    assert clean["interpolator"]["RBP12"][0]["P"] == "RBP_12"
+    assert faulty["interpolator"]["RBP12"][0]["P"] == "RBP_OPEN"
+
+
+@pytest.mark.parametrize("patch", ["load_quarter_unit.patch", "interpolator_open.patch",
+                                   "pair_dummy_untied.patch"])
+def test_layout_faults_leave_the_schematic_alone(tmp_path, patch):
+    assert cells_of(patched(tmp_path, FAULTS / patch)) == cells_of(ROOT)

@@ -6,6 +6,8 @@ From a design file (designs/fold_slice.toml) gerfold writes xschem schematics an
 
 `make extract` runs `signoff extract` and then `python3 -m gerfold orient`, which turns every MOS finger of Magic's netlist to the drain and source of the schematic. signoff/fold_slice.toml names that netlist as the extracted one, so signoff checks it against the schematic and simulates every row on it. doc/benches.rst gives the reason, a fivefold slower dc sweep with half of the fingers reversed.
 
+`make check-layout` checks the guard rings and the pair row dummies of the built GDS with a KLayout script of our own (doc/layout.rst). It is not a design rule check; DRC, LVS and extraction are signoff's.
+
 The schematics use our own symbols, which xschem finds from its working folder, so open them with xschem started in build/xschem.
 
 ## Sign-off
@@ -20,7 +22,8 @@ The block is judged by `signoff`, a sign-off command installed on the design mac
 | xschem with the sky130A xschemrc | schematics and the LVS netlist |
 | ngspice with sky130A's combined model library | testbenches |
 | Magic with the sky130A tech file | device generation |
-| signoff | DRC, LVS, extraction, specification |
+| signoff | DRC, LVS, extraction, specification, planted faults |
+| GNU patch | the fault patches in tests/faults/, in tests and in signoff's fault runs |
 
 The kit must be under $PDK_ROOT (sky130A).
 
@@ -34,7 +37,7 @@ Run the tests:
 
     python3 -m pip install -e '.[test]' && python3 -m pytest -q
 
-The whole CI job, including the installs, is `bash .ci/run`.
+The whole CI job, including the installs, is `bash .ci/run`. It also runs `make check-layout`.
 
 ## Layout of the repository
 
@@ -44,5 +47,5 @@ The whole CI job, including the installs, is `bash .ci/run`.
 | gerfold/ | the package: design file reader, cell descriptions, xschem writer, testbenches |
 | layout/ | Magic device scripts and the klayout.db placement and wiring |
 | signoff/ | the locked specification, the signoff configuration and the list of open items |
-| tests/ | unit tests |
+| tests/ | unit tests; tests/faults/ holds the patches of the planted faults (doc/faults.rst) |
 | doc/ | design review table, testbench notes and recorded runs |

@@ -67,29 +67,32 @@ def test_patch_applies_cleanly(tmp_path, patch):
 
 # WHAT EACH PATCH CLAIMS
 
+def changes(tmp_path, patch):
+    """Clean and patched cells, and the (cell, device) pairs that differ between them."""
+    clean = cells_of(ROOT)
+    faulty = cells_of(patched(tmp_path, FAULTS / patch))
+    assert faulty.keys() == clean.keys()
+    changed = {(cell, name) for cell in clean
+               for name in clean[cell].keys() | faulty[cell].keys()
+               if clean[cell].get(name) != faulty[cell].get(name)}
+    return clean, faulty, changed
+
+
 def test_pair_half_width_halves_mr2_only(tmp_path):
-    clean = cells_of(ROOT)["folder"]
-    faulty = cells_of(patched(tmp_path, FAULTS / "pair_half_width.patch"))["folder"]
-    changed = {name for name in clean if clean[name] != faulty[name]}
-    assert changed == {"MR2"}
-    assert faulty["MR2"][1]["W"] == pytest.approx(clean["MR2"][1]["W"] / 2)
-    assert faulty["MR2"][1]["nf"] == clean["MR2"][1]["nf"] // 2
+    clean, faulty, changed = changes(tmp_path, "pair_half_width.patch")
+    assert changed == {("folder", "MR2")}
+    assert faulty["folder"]["MR2"][1]["W"] == pytest.approx(clean["folder"]["MR2"][1]["W"] / 2)
+    assert faulty["folder"]["MR2"][1]["nf"] == clean["folder"]["MR2"][1]["nf"] // 2
 
 
 def test_matched_load_fault_shortens_rlp5_only(tmp_path):
-    clean = cells_of(ROOT)
-    faulty = cells_of(patched(tmp_path, FAULTS / "load_quarter_unit_matched.patch"))
-    changed = {(cell, name) for cell in clean for name in clean[cell]
-               if clean[cell][name] != faulty[cell][name]}
+    clean, faulty, changed = changes(tmp_path, "load_quarter_unit_matched.patch")
     assert changed == {("folder", "RLP5")}
     assert faulty["folder"]["RLP5"][1]["L"] == pytest.approx(clean["folder"]["RLP5"][1]["L"] / 4)
 
 
 def test_matched_interpolator_fault_opens_rbp12_only(tmp_path):
-    clean = cells_of(ROOT)
-    faulty = cells_of(patched(tmp_path, FAULTS / "interpolator_open_matched.patch"))
-    changed = {(cell, name) for cell in clean for name in clean[cell]
-               if clean[cell][name] != faulty[cell][name]}
+    clean, faulty, changed = changes(tmp_path, "interpolator_open_matched.patch")
     assert changed == {("interpolator", "RBP12")}
     assert clean["interpolator"]["RBP12"][0]["P"] == "RBP_12"
     assert faulty["interpolator"]["RBP12"][0]["P"] == "RBP_OPEN"
@@ -98,4 +101,4 @@ def test_matched_interpolator_fault_opens_rbp12_only(tmp_path):
 @pytest.mark.parametrize("patch", ["load_quarter_unit.patch", "interpolator_open.patch",
                                    "pair_dummy_untied.patch"])
 def test_layout_faults_leave_the_schematic_alone(tmp_path, patch):
-    assert cells_of(patched(tmp_path, FAULTS / patch)) == cells_of(ROOT)
+    assert changes(tmp_path, patch)[2] == set()

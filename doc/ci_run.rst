@@ -36,3 +36,32 @@ netlist. The rows that pass are error_a2, error_i2, error_b2, supply_current (15
 against 200 uA) and area. The error rows of folds 1, 3 and 4 and every sigma, slope and
 bandwidth row fail, each with its worst figure in its signoff/pending row. The causes are the
 hand sizes and the plain mirror bias, which the sizer and the tracking bias cell replace.
+
+Run with the planted faults
+---------------------------
+
+We timed the same command again on a clean clone of commit 1b69099, which adds ``make
+check-layout`` and the seven [[fault]] entries of doc/faults.rst. It exited 0 after 2989 s
+(49.8 minutes), with ``SIGNOFF OPEN`` as the last line of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - pip install, ``make emit layout extract``
+     - 16
+   * - ``make check-layout`` and tests (68)
+     - 7
+   * - signoff lock, drc, lvs, pex
+     - 37
+   * - signoff spec (unchanged benches, 420 runs)
+     - 2644
+   * - signoff faults (four spec entries of ten runs each, two lvs entries, one command)
+     - 299
+
+The specification rows took 2644 s against 1200 s in the first timed run, with the same
+benches and netlist. The crossing runs of this run took 6 to 14 s each on the two cores, so the
+machine was slower than the one of the first run. The limit of 60 minutes still holds, with
+about ten minutes to spare. The faults added five minutes, because each spec entry simulates
+its one row at five corners and two slice positions without mismatch samples.

@@ -46,7 +46,7 @@ that the patch names.
      - ``make check-layout``
      - caught
 
-The status column is that of the CI run recorded below.
+The status column is that of the timed CI run of commit 1b69099.
 
 Layout faults and extraction
 ----------------------------
@@ -142,9 +142,9 @@ left end in the mirrored folder B.
 Runs
 ----
 
-The ranges over the corners are those of the fault runs in ``signoff run
-signoff/fold_slice.toml`` on the working tree that became this change, which caught five of the
-six spec and lvs entries in 149 s on eight cores (pair_dummy_untied was added after that run).
+The ranges over the corners are those of the fault runs in the timed CI run of commit 1b69099
+(doc/ci_run.rst), which caught six of the seven entries in 299 s on two cores and listed
+load_quarter_unit_slope as open.
 The figures at tt come from ``signoff sim signoff/fold_slice.toml crossing --corner tt
 --samples 0`` in copies of the project at commit 3deb61a with each matched patch applied and
 ``make emit layout extract`` run, and the clean figures from the whole ``signoff run`` of that

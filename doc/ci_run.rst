@@ -41,8 +41,8 @@ Run with the planted faults
 ---------------------------
 
 We timed the same command again on a clean clone of commit 1b69099, which adds ``make
-check-layout`` and the seven [[fault]] entries of doc/faults.rst. It exited 0 after 2989 s
-(49.8 minutes), with ``SIGNOFF OPEN`` as the last line of ``signoff run``.
+check-layout`` and the seven [[fault]] entries of doc/faults.rst. It exited 0 after 2978 s
+(49.6 minutes), with ``SIGNOFF OPEN`` as the last line of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ check-layout`` and the seven [[fault]] entries of doc/faults.rst. It exited 0 af
      - 16
    * - ``make check-layout`` and tests (68)
      - 7
-   * - signoff lock, drc, lvs, pex
+   * - signoff lock, drc, lvs, pex (as each reports)
      - 37
    * - signoff spec (unchanged benches, 420 runs)
      - 2644

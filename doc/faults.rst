@@ -1,9 +1,9 @@
 Planted faults
 ==============
 
-The slice carries three faults of the specification and one of the layout check, each a patch in tests/faults/ and one or more
-[[fault]] entries in signoff/fold_slice.toml. signoff applies the patch to a copy of the
-project and its build, runs the entry's build command there, and expects the named check to
+The slice carries three faults of the specification and one of the layout check, each a patch
+in tests/faults/ and one or more [[fault]] entries in signoff/fold_slice.toml. signoff applies
+the patch to a copy of the project and its build, runs the entry's build command there, and expects the named check to
 fail where it passes on the clean slice. Every patch starts by saying that it is a deliberate
 test bug. tests/test_faults.py checks that each patch applies cleanly to the current sources,
 that each entry names a patch, and that the patched cell descriptions change exactly the device

@@ -25,6 +25,7 @@ RPM = (86, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+LVTN = (125, 44)
 
 
 @dataclass

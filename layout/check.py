@@ -6,18 +6,14 @@ import sys
 from collections import Counter
 from dataclasses import dataclass, field
 
-try:
-    import klayout.db as db
-except ImportError:
-    sys.exit("layout check: klayout.db is not installed (pip install klayout)")
+import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from layout.block import (DIFF, LI1, LICON, MCON, MET1, MET2, MET3, MET4, NSDM,  # noqa: E402
-                          NWELL, POLY, PSDM, RPM, TAP, VIA1, VIA2, VIA3)
+from layout.block import (DIFF, LI1, LICON, LVTN, MCON, MET1, MET2, MET3, MET4,  # noqa: E402
+                          NSDM, NWELL, POLY, PSDM, RPM, TAP, VIA1, VIA2, VIA3)
 
-LVTN = (125, 44)
 LABELS = {metal: ((metal[0], 5), (metal[0], 16)) for metal in (LI1, MET1, MET2, MET3, MET4)}
 STACK = ((LICON, LI1), (LI1, MCON), (MCON, MET1), (MET1, VIA1), (VIA1, MET2), (MET2, VIA2),
          (VIA2, MET3), (MET3, VIA3), (VIA3, MET4))

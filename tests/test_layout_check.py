@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from layout import check  # noqa: E402
-from layout.block import DIFF, LI1, LICON, MCON, MET1, POLY, PSDM, TAP  # noqa: E402
+from layout.block import DIFF, LI1, LICON, LVTN, MCON, MET1, POLY, PSDM, TAP  # noqa: E402
 
 MET1_LABEL = (68, 5)
 OUTER = db.Box(0, 0, 20000, 14000)
@@ -58,7 +58,7 @@ class Drawing:
         """One lvt finger; a dummy is tied on li1 to the nearer side of the ring."""
         self.add(DIFF, db.Box(x - 600, y - 1000, x + 600, y + 1000))
         self.add(POLY, db.Box(x - 100, y - 1300, x + 100, y + 1700))
-        self.add(check.LVTN, db.Box(x - 800, y - 1400, x + 800, y + 1900))
+        self.add(LVTN, db.Box(x - 800, y - 1400, x + 800, y + 1900))
         for cx, cy in ((x - 400, y), (x + 400, y), (x, y + 1500)):
             self.add(LICON, db.Box(cx - 85, cy - 85, cx + 85, cy + 85))
             self.add(LI1, db.Box(cx - 85, cy - 150, cx + 85, cy + 150))

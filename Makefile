@@ -3,7 +3,7 @@ DESIGN ?= designs/fold_slice.toml
 BUILD ?= build
 CONFIG ?= signoff/fold_slice.toml
 
-.PHONY: all emit layout check-layout extract signoff test clean
+.PHONY: all emit layout check-layout extract signoff tables test clean
 
 all: emit layout
 
@@ -24,6 +24,9 @@ extract:
 
 signoff: emit layout extract
 	signoff run $(CONFIG)
+
+tables:
+	$(PYTHON) -m gerfold tables --out $(BUILD)/tables
 
 test:
 	$(PYTHON) -m pytest -q tests

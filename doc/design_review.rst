@@ -133,5 +133,67 @@ A second reading of the plan gave three more cases. Only the third was simulated
   held. With the real ladder, the bandwidth bench on the schematic netlist at tt,
   slice_pos 0, gave 30 MHz at the first folds and 5 to 10 MHz at folds 2 to 4. With 2 pF
   (ideal, in a copy of the netlist) from each used tap to VSS, it gave 25 to 30 MHz at every
-  crossing. The decoupling capacitors and a budget term are not built yet. The bandwidth
-  rows are open.
+  crossing. The decoupling capacitors are not built yet, and the bandwidth rows are open.
+  The budget now carries the tap as part of the ladder network (doc/budget.rst).
+
+After the first slice
+---------------------
+
+The findings of Design review of the fold slice plan (After the first slice), with what this
+project does about each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 17
+     - A decoupling capacitor on a tap leaves a zero, a pole and a drive of Cd / (Cd + Cx),
+       so sizing it by the tap pole alone lets the budget agree while the row misses.
+     - critical
+     - The budget's tap relation holds the zero, the pole and the high-frequency drive, and
+       the budget solves the whole ladder with every used tap loaded and fed by its
+       reference devices, so the drive at 30 MHz is a term of its own. No decoupling
+       capacitor is built yet.
+     - The tap relation's unit test (tests/test_budget.py, with and without 1 pF of Cd); the
+       tap terms r, c, f, h and drive at 30 MHz of doc/budget.rst against
+       ``gerfold decompose``. The decoupled slice and its bandwidth rows are open under
+       fold_slice:spec:bandwidth_*.
+   * - 18
+     - The 90 MHz V/V target holds for the direct outputs only; at I the direct and the
+       interpolator time constants add.
+     - critical
+     - The budget computes the interpolated output from the node network, where the ring and
+       the direct nodes load each other, and prints the relation 1 / (2 pi (tau_d + tau_I))
+       beside it (bw_sum_mhz).
+     - The interpolator pole (r_i, c_i, f_i) and bw of i2 and i3 in doc/budget.rst; the
+       bandwidth rows bw_i1 to bw_i4 at ss_hot, open under fold_slice:spec:bandwidth_*.
+   * - 19
+     - S f = g I / (4 pi C) holds whatever R_L, R_int, the bleed and the common mode are, so
+       attempts that change only those cannot close the bandwidth.
+     - major
+     - The product is a budget relation, and the budget prints it per crossing (gbw_mhz).
+       The attempts of the gain-bandwidth study are not made yet.
+     - The relation's unit test at the first slice's point (48 MHz V/V); the attempts table
+       is open under fold_slice:spec:bandwidth_*.
+   * - 20
+     - A constant-gm bias makes ff_hot, not ff_cold, the worst supply corner.
+     - critical
+     - The budget computes the supply peak over the sweep at every corner and slice position
+       and picks the worst; no corner is assumed. The bias law is not chosen yet.
+     - A budget test that picks the worst corner from ff_cold and ff_hot given in both
+       orders, with either one the larger; the supply row at every corner; the bias law is
+       open under gerfold:bias_cell.
+   * - 21
+     - The rows that the first slice met fail CI once missed, but the plan still adds parts
+       that take area.
+     - major
+     - The area is a function of the device sizes, taken from the layout generator's own
+       block sizes (gerfold/area.py), so the sizer can hold the area row with a reserve. The
+       search and its reserve are not built.
+     - tests/test_area.py (the model against four built layouts); the area row in every CI
+       run; the search is open under gerfold:sizer.

@@ -86,3 +86,74 @@ What the check does not hold:
 - Only the pair rows are checked for dummies. The tail and bleed rows have dummies too but are
   not checked, and the size of a dummy is not compared with its row.
 - Bulk and well ties of the devices themselves are outside the check.
+
+Area model
+----------
+
+gerfold/area.py gives the size of the slice from the design file alone, for the sizer's area
+budget. ``area.blocks(design)`` returns the width and height of every block that layout/build.py
+places, and ``area.area(design)`` returns the top cell after the same row placement, margin and
+guard ring. It draws nothing and runs neither Magic nor KLayout, and one call takes about 1 ms.
+
+The device cells are sized from the rules of the kit's Magic generator:
+
+- A finger pitch is the gate length plus 0.29 um, a 0.17 um contact between two 0.145 um gate
+  to contact spaces. A row of fingers has one contacted strip more, and below 0.185 um a
+  multi-finger gate is spaced as if it were 0.185 um long.
+- A row cell reaches from its centre by half the finger width, the gate to poly contact space
+  (0.275 um for the nfets, 0.32 um for the pfet), half a contact and the 0.1 um of npc round it.
+- A bias device adds the generator's own guard ring, 0.28 um of diffusion to tap space
+  sideways and 0.2 um of diffusion to gate space above and below.
+- A unit resistor is its length less 0.16 um, plus 2.08 um of head at each end.
+
+Every half size is rounded to the 5 nm grid, halves up, as Magic rounds them. The blocks then
+follow the constants and the arrangement of layout/mos.py and layout/resistors.py, and the
+resistor arrays take their rows and columns from ``resistors._shape``. The placement tries every
+split of the seven blocks into rows, as ``build.place`` does, but scores all 877 splits at once
+with numpy. tests/test_area.py checks that both pick the same box for random block sizes, and
+reads the generator rules back from the kit.
+
+The folder rows keep their clearance to the p+ ring from the pair cell alone, so a tail cell
+taller than a pair cell reaches across the ring, and its diffusion overlaps the ring's tap. The
+model follows the box as drawn, which is taller than the ring. The row plan in layout/mos.py
+needs a fix before such a design is used.
+
+We built four designs and recorded their sizes in tests/cases with
+``python3 tests/cases/area_record.py DESIGN GDS tests/cases/area_NAME.json --built-by COMMAND``
+right after each build. The model gives every block and the top cell to the nanometre in all
+four. The tests hold the total within 1 % and each block within 2 % at the slice's own design,
+and within 3 % and 5 % at the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - built by
+     - built and modelled (um)
+   * - designs/fold_slice.toml
+     - ``make layout``
+     - 101.33 x 144.86 (14679 um2)
+   * - tests/cases/area_devices.toml: pairs 100/2 um with 20 fingers, tails 56/8 um with 14,
+       bleeds 80/12 um
+     - ``python3 layout/build.py tests/cases/area_devices.toml /tmp/area_devices/fold_slice.gds
+       --devices /tmp/area_devices/devices``
+     - 277.33 x 132.47 (36738 um2)
+   * - tests/cases/area_tall_tails.toml: as above with tails of 7 fingers and bleeds 40/2 um
+     - ``python3 layout/build.py tests/cases/area_tall_tails.toml
+       /tmp/area_tall_tails/fold_slice.gds --devices /tmp/area_tall_tails/devices``
+     - 184.61 x 148.98 (27503 um2)
+   * - tests/cases/area_resistors.toml: loads of 16 units, interpolator strings of 48, unit
+       length 8 um
+     - ``python3 layout/build.py tests/cases/area_resistors.toml
+       /tmp/area_resistors/fold_slice.gds --devices /tmp/area_resistors/devices``
+     - 122.04 x 189.22 (23092 um2)
+
+The tall-tail design is the case above, with tails crossing the ring, and it also has the NMOS
+rows wider than the bleed row. Three more designs, with the 0p35 and 1p41 unit resistors,
+uneven finger widths and gate lengths down to 0.5 um, also matched exactly. They were built
+once and not kept.
+
+``area.AreaError`` is raised where layout/mos.py or layout/build.py would stop: an odd finger
+count for the pairs or the bleeds, a bias device with more than one finger, or no split into
+rows within the aspect ratio limit of 2.5. The model does not route. A design that it accepts
+can still fail in the routing of a resistor array or of the top level.

@@ -72,13 +72,16 @@ def _circuit(chosen, ac=False, shifted=True):
     return lines
 
 
-def _search(chosen):
-    """Control lines that find each crossing on the dc plot, or fall back to its ideal position."""
+def _search(chosen, names=None):
+    """Control lines that find each crossing (or those named) on the dc plot, or fall back to its
+    ideal position."""
     lines = []
     for output, (p, n) in OUTPUTS.items():
         lines.append(f"let diff_{output} = v({p}) - v({n})")
         lines.append(f"let gain_{output} = deriv(diff_{output})")
     for name, output, ideal in crossings(chosen):
+        if names is not None and name not in names:
+            continue
         low, high = ideal - WINDOW, ideal + WINDOW
         lines += [
             "",

@@ -6,7 +6,7 @@ import shutil
 import sys
 import tempfile
 
-from gerfold import benches, circuit, design, orient, xschem
+from gerfold import benches, budget, circuit, decompose, design, orient, tables, xschem
 
 
 def _stage(chosen, cells, staging):
@@ -72,6 +72,16 @@ def orient_netlist(args):
     return 0
 
 
+def build_tables(args):
+    try:
+        tables.build(args.out, jobs=args.jobs, corners=args.corners, devices=args.devices,
+                     grid=args.grid)
+    except tables.TableError as error:
+        print(f"gerfold: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gerfold")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -85,9 +95,38 @@ def main(argv=None):
     p.add_argument("--cell", default="fold_slice")
     p.add_argument("-o", "--output", required=True)
     p.set_defaults(run=orient_netlist)
+    p = sub.add_parser("tables", help="sweep the sky130A devices into gm/ID tables")
+    p.add_argument("--out", default="build/tables")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    p.add_argument("--corners", nargs="+", choices=list(tables.CORNERS))
+    p.add_argument("--devices", nargs="+", choices=list(tables.DEVICES) + list(tables.RESISTORS))
+    p.add_argument("--grid", default="full", choices=list(tables.GRIDS))
+    p.set_defaults(run=build_tables)
+    p = sub.add_parser("decompose", help="take the crossing offsets apart by device, with node impedances")
+    p.add_argument("design", nargs="?", default="designs/fold_slice.toml")
+    p.add_argument("--netlist", default="schematic", help="schematic, extracted or a path")
+    p.add_argument("--corners", nargs="+", default=["tt"])
+    p.add_argument("--slice-pos", nargs="+", type=int, default=[0, 6])
+    p.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (all cores)")
+    p.add_argument("--out", help="JSON file of every figure")
+    p.set_defaults(run=decompose.command)
+    p = sub.add_parser("budget", help="evaluate the budget equations, and hold them to a decomposition")
+    p.add_argument("design", nargs="?", default="designs/fold_slice.toml")
+    p.add_argument("--tables", default="build/tables")
+    p.add_argument("--extracted", default=budget.EXTRACTED,
+                   help="netlist whose wiring and drain diffusion load the nodes, when it exists")
+    p.add_argument("--no-extracted", action="store_true", help="the schematic netlist's loads only")
+    p.add_argument("--corners", nargs="+", default=["tt", "ss_hot"])
+    p.add_argument("--slice-pos", nargs="+", type=int, default=[0])
+    p.add_argument("--crossings", nargs="+", default=list(budget.HELD["crossings"]),
+                   choices=list(budget.CROSSINGS))
+    p.add_argument("--against", help="decomposition JSON file to hold the budget to")
+    p.add_argument("--rst", help="write the agreement as a reStructuredText table")
+    p.set_defaults(run=budget.command, argv=list(argv if argv is not None else sys.argv[1:]))
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (design.DesignError, orient.OrientError) as error:
+    except (design.DesignError, orient.OrientError, decompose.DecomposeError,
+            budget.BudgetError) as error:
         print(f"gerfold: {error}", file=sys.stderr)
         return 1

@@ -81,9 +81,11 @@ AMPLITUDE = 0.2
 SPREAD = 0.05
 
 
-def stand_in(zeros, series=None):
+def stand_in(zeros, series=None, draw=None):
     lines = [".subckt fold_slice VDD VSS VIN REFLO REFHI REFBOT IBIAS "
              "OUTA_P OUTA_N OUTI_P OUTI_N OUTB_P OUTB_N"]
+    if draw:
+        lines.append(f"BDRAW VDD VSS I = {draw}")
     for output, zero in zeros.items():
         p, n = benches.OUTPUTS[output]
         sense = -1 if output == "b" else 1
@@ -98,11 +100,11 @@ def stand_in(zeros, series=None):
     return "\n".join(lines)
 
 
-def run_stand_in(chosen, tmp_path, zeros, bench=benches.crossing, series=None):
+def run_stand_in(chosen, tmp_path, zeros, bench=benches.crossing, series=None, draw=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     deck = bench(chosen).split("\n", 1)
-    text = deck[0] + "\n.param vdd=1.5 slice_pos=0\n" + stand_in(zeros, series) + "\n" + deck[1]
+    text = deck[0] + "\n.param vdd=1.5 slice_pos=0\n" + stand_in(zeros, series, draw) + "\n" + deck[1]
     path = tmp_path / "stand_in.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
@@ -152,6 +154,17 @@ def test_supply_current_is_the_largest_draw(chosen, tmp_path):
     values = run_stand_in(chosen, tmp_path, {"a": 0.7, "i": 0.7, "b": 0.7})
     # 1.42 V on 100 kOhm from REFHI, IBIAS's 2 uA from VDD into 1 MOhm
     assert values["idd_ua"] == pytest.approx(14.2 + 2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("peak", [0.60, 1.30])
+def test_supply_current_peak_inside_the_sweep(chosen, tmp_path, peak):
+    # 10 uA more in a narrow bump on a sweep point, early in one case and late in the other
+    start, stop = benches.sweep(chosen)
+    assert start < peak - 0.05 and peak + 0.05 < stop
+    centre = start + round((peak - start) / benches.STEP) * benches.STEP
+    draw = f"10u * exp(-((V(VIN) - {centre:.6f}) / 0.01) ** 2)"
+    values = run_stand_in(chosen, tmp_path, {"a": 0.7, "i": 0.7, "b": 0.7}, draw=draw)
+    assert values["idd_ua"] == pytest.approx(14.2 + 2.0 + 10.0, abs=0.05)
 
 
 def test_bandwidth_of_a_known_pole(chosen, tmp_path):

@@ -1,0 +1,276 @@
+"""Layout area of the slice as a function of its device sizes."""
+
+import functools
+import math
+import os
+import sys
+from dataclasses import dataclass
+from types import SimpleNamespace
+
+import numpy as np
+
+from gerfold import circuit
+from gerfold import design as designs
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from layout import build, mos, resistors  # noqa: E402
+
+
+class AreaError(Exception):
+    pass
+
+
+# MAGIC GENERATOR RULES
+# Values of the kit's Magic device generator (its ruleset and the nfet, pfet and
+# res_high_po draw procedures), in nm. tests/test_area.py reads them back from the kit.
+CONTACT = 170                              # contact_size
+DIFF_SURROUND = 60
+POLY_SURROUND = 80
+GATE_TO_DIFFCONT = 145
+GATE_TO_POLYCONT = {"n": 275, "p": 320}    # the pfet draw procedure overrides it
+DIFF_TAP_SPACE = 280                       # diff_spacing, taken for diffusion to tap
+DIFF_GATE_SPACE = 200
+SUB_SURROUND = 180                         # n-well round p diffusion and round the n+ ring
+MIN_EFFL = 185                             # gate length below which the finger pitch stretches
+L_DELTA = -80                              # res_high_po
+RES_TO_ENDCONT = 1985
+END_CONTACT = 190
+
+# derived layers of the tech file's GDS output
+NPC_GROW = 100                             # npc round each poly licon
+IMPLANT = 125                              # nsdm and psdm round diffusion and tap
+
+# LAYOUT CODE LITERALS
+# Spacings written as bare numbers in layout/mos.py and layout/build.py.
+BUS_CLEAR = 300        # folder ring to the first bus, last tail dummy to the NBIAS bus
+REF_GAP = 460          # VIN bus to the reference vias
+REF_CLEAR = 300        # reference vias to the first pair dummy
+NPC_SPACE = 270        # between pair rows
+STRIPE_CLEAR = 250 + 145
+PAIR_ROWS = 5
+WELL_GAP = 300         # NMOS ring to the n-well
+WELL = 180             # n-well round the n+ ring
+PIN_HALF = 300
+PBIAS_DROP = 1000      # bias PBIAS track below the device centres
+BIAS_GAP = 1000        # NMOS ring to the PMOS of the bias block
+LADDER_ASPECT = 0.8
+INTERPOLATOR_ASPECT = 1.2
+TOP_EDGE = 125         # the top cell's margin beyond its guard ring
+ASPECT = 2.5
+
+BLOCKS = {
+    "ladder": ["res_ladder"],
+    "folder": ["folder_core", "res_load"],
+    "interpolator": ["res_interpolator"],
+    "bias": ["bias"],
+}
+
+
+@dataclass(frozen=True)
+class Size:
+    cell: str
+    width: float   # um
+    height: float
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+
+# DEVICE CELLS
+
+def _grid(value):
+    """A length in um as nm on Magic's 5 nm grid, halves rounded up as Magic does."""
+    return math.floor(round(value * 200, 6) + 0.5) * 5
+
+
+def _drawn(value):
+    # the folder hands its sizes to Magic through f"{value:g}"
+    return float(f"{value:g}")
+
+
+def _diffusion(l, count):
+    """Width of the diffusion of count fingers, each gate flanked by a contacted strip."""
+    half = l / 2 if count == 1 else max(l, MIN_EFFL / 1000) / 2
+    pitch = 2 * _grid(half) + 2 * GATE_TO_DIFFCONT
+    return count * pitch + CONTACT + 2 * DIFF_SURROUND
+
+
+def _row_device(device, count):
+    """A device without a guard ring, as the folder rows use it."""
+    w, l = _drawn(device.finger_w), _drawn(device.l)
+    gate = _grid(w / 2) + GATE_TO_POLYCONT[device.polarity]
+    contact_top = gate + CONTACT // 2
+    top = contact_top + NPC_GROW
+    if device.polarity == "p":
+        top = max(top, gate + SUB_SURROUND)
+    return SimpleNamespace(diff=_diffusion(l, count), top=top, contact_top=contact_top)
+
+
+def _ringed_device(device):
+    """A single-finger device in its own guard ring, as the bias block uses it."""
+    ring_x = _diffusion(device.l, 1) // 2 + DIFF_TAP_SPACE + DIFF_SURROUND + CONTACT // 2
+    poly = _grid(device.w / 2) + GATE_TO_POLYCONT[device.polarity] + CONTACT // 2 + POLY_SURROUND
+    ring_y = poly + DIFF_GATE_SPACE + DIFF_SURROUND + CONTACT // 2
+    outside = CONTACT // 2 + (SUB_SURROUND if device.polarity == "p" else IMPLANT)
+    return SimpleNamespace(ring_x=ring_x, half_width=ring_x + outside, half_height=ring_y + outside)
+
+
+def _unit(chosen):
+    half_w = _grid((chosen.unit_w - 2 * POLY_SURROUND / 1000) / 2) + POLY_SURROUND
+    body = _grid((chosen.unit_l + 2 * L_DELTA / 1000) / 2)
+    half_l = body + RES_TO_ENDCONT + END_CONTACT // 2 + POLY_SURROUND
+    return SimpleNamespace(half_w=half_w, half_l=half_l,
+                           pitch_x=2 * half_w + resistors.RES_SPACE,
+                           pitch_y=2 * half_l + resistors.ROW_SPACE)
+
+
+# BLOCKS
+
+def _array(unit, rows, columns):
+    ring = resistors.RING_SPACE + resistors.RING_WIDTH + resistors.SELECT
+    return ((columns - 1) * unit.pitch_x + 2 * unit.half_w + 2 * ring,
+            (rows - 1) * unit.pitch_y + 2 * unit.half_l + 2 * ring)
+
+
+def _ceil10(value):
+    return (value + 9) // 10 * 10
+
+
+def _folder(chosen):
+    pair, tail, bleed = chosen.pair, chosen.tail, chosen.bleed
+    for prefix, device in (("pair", pair), ("bleed", bleed)):
+        if device.nf % 2:
+            raise AreaError(f"the {prefix} devices need an even finger count, not {device.nf}")
+    pair_row, pair_dummy = _row_device(pair, 2 * pair.nf), _row_device(pair, 1)
+    tail_row, tail_dummy = _row_device(tail, tail.nf), _row_device(tail, 1)
+    bleed_row, bleed_dummy = _row_device(bleed, 2 * bleed.nf), _row_device(bleed, 1)
+
+    # columns: p+ ring, three buses, reference vias, pair row, tail row, NBIAS bus, p+ ring
+    ring_left = IMPLANT
+    ring_right = (ring_left + mos.BAND + BUS_CLEAR + 2 * mos.BUS_STEP + mos.BUS + REF_GAP + REF_CLEAR
+                  + pair_dummy.diff + mos.DIFF_GAP + pair_row.diff + mos.DIFF_GAP + pair_dummy.diff
+                  + mos.VT_GAP
+                  + tail_dummy.diff + mos.DIFF_GAP + tail_row.diff + mos.DIFF_GAP + tail_dummy.diff
+                  + BUS_CLEAR + mos.BUS + BUS_CLEAR + mos.BAND)
+
+    # pair rows, with room for the tap stripe between rows 2 and 3
+    pitch = _ceil10(2 * max(pair_row.top, tail_row.top) + NPC_SPACE)
+    extra = max(0, _ceil10(2 * (pair_row.contact_top + STRIPE_CLEAR) - pitch))
+    first = ring_left + mos.BAND + mos.CLEAR + pair_row.top
+    last = first + (PAIR_ROWS - 1) * pitch + extra
+    ring_top = last + pair_row.top + mos.CLEAR + mos.BAND
+
+    # bleed row in its n-well above
+    nring_left = ring_left + WELL
+    nring_right = (nring_left + mos.BAND + mos.CLEAR + bleed_dummy.diff + mos.DIFF_GAP + bleed_row.diff
+                   + mos.DIFF_GAP + bleed_dummy.diff + mos.CLEAR + mos.BAND)
+    nring_bottom = ring_top + WELL_GAP + WELL
+    nring_top = nring_bottom + 2 * (mos.BAND + mos.CLEAR + bleed_row.top)
+
+    # The rows keep their clearance to the ring from the pair cell alone, so a tail cell
+    # taller than the pair reaches across the ring and makes the block taller.
+    bottom = min(0, first - tail_row.top)
+    top = max(nring_top + WELL, last + tail_row.top)
+    return max(ring_right + IMPLANT, nring_right + WELL), top - bottom
+
+
+def _bias(chosen):
+    for prefix, device in (("bias_n", chosen.nref), ("bias_ns", chosen.nsink), ("bias_p", chosen.pref)):
+        if device.nf != 1:
+            raise AreaError(f"bias devices are drawn with one finger, {prefix} has nf {device.nf}")
+    nref, nsink, pref = (_ringed_device(d) for d in (chosen.nref, chosen.nsink, chosen.pref))
+
+    # VSS pin over the NMOS reference ring, the sink sharing its ring side, then the PMOS
+    left = max(nref.half_width, nref.ring_x + PIN_HALF)
+    pref_x = nref.ring_x + nsink.ring_x + nsink.half_width + BIAS_GAP + pref.half_width
+    right = pref_x + max(pref.half_width, pref.ring_x + PIN_HALF)
+    top = max(d.half_height for d in (nref, nsink, pref))
+    bottom = max(top, PBIAS_DROP + PIN_HALF)
+    return left + right, top + bottom
+
+
+def _sizes(chosen):
+    """(name, block cell, (width, height) in nm) of each block, in the order build.pieces finds them."""
+    unit = _unit(chosen)
+    units = len(circuit.ladder(chosen).devices)
+    rows, columns = resistors._shape(unit, units, LADDER_ASPECT)
+    ladder = _array(unit, rows, columns + 2)
+
+    load = _array(unit, 1, 2 * chosen.load_units + 2)
+
+    half = len(circuit.interpolator(chosen).devices) // 2
+    rows, columns = resistors._shape(unit, half, INTERPOLATOR_ASPECT, halves=2)
+    interpolator = _array(unit, rows, 2 * columns + 2)
+
+    drawn = {"ladder": [ladder], "folder": [_folder(chosen), load],
+             "interpolator": [interpolator], "bias": [_bias(chosen)]}
+    found = []
+    for instance in circuit.top(chosen).instances:
+        for number, (cell, size) in enumerate(zip(BLOCKS[instance.cell], drawn[instance.cell])):
+            found.append((f"{instance.name}_{number}", cell, size))
+    return found
+
+
+def _design(chosen):
+    if isinstance(chosen, (str, os.PathLike)):
+        return designs.load(chosen)
+    return chosen
+
+
+def blocks(chosen):
+    """Size of every block placed, keyed by its name in the top cell (XFA_0, XFA_1, ...)."""
+    return {name: Size(cell, width / 1000, height / 1000)
+            for name, cell, (width, height) in _sizes(_design(chosen))}
+
+
+# PLACEMENT
+
+@functools.lru_cache(maxsize=None)
+def _splits(count):
+    """Every split of count blocks into rows, in the order build.place tries them.
+
+    A row is a subset of the blocks, numbered by its bit mask. Returns the subsets as 0/1
+    rows, the rows of each split as subset numbers (row, split) padded with the empty
+    subset, and the number of rows of each split.
+    """
+    subsets = np.array([[(mask >> block) & 1 for block in range(count)]
+                        for mask in range(2 ** count)], dtype=float)
+    splits = list(build._partitions(list(range(count))))
+    rows = np.zeros((count, len(splits)), dtype=int)
+    for index, split in enumerate(splits):
+        for row, items in enumerate(split):
+            rows[row, index] = sum(1 << item for item in items)
+    return subsets, rows, np.array([len(split) for split in splits])
+
+
+def place(sizes):
+    """Width and height in nm of the row placement that build.place picks for these sizes."""
+    subsets, rows, counts = _splits(len(sizes))
+    widths = np.array([w for w, _ in sizes], dtype=float)
+    heights = np.array([h for _, h in sizes], dtype=float)
+
+    # floats hold every sum here exactly
+    members = subsets.sum(axis=1)
+    row_width = np.where(members > 0, subsets @ widths + build.GAP * (members - 1), 0)
+    row_height = (subsets * heights).max(axis=1)
+    width = row_width[rows].max(axis=0)
+    height = row_height[rows].sum(axis=0) + build.GAP * (counts - 1)
+
+    fits = ~(np.maximum(width, height) > ASPECT * np.minimum(width, height))
+    if not fits.any():
+        raise AreaError(f"no split of the blocks into rows keeps the aspect ratio within {ASPECT}")
+    # least area, then fewest rows, then the earliest split, as build.place keeps them
+    key = np.where(fits, width * height * 16 + counts, np.inf)
+    best = int(np.argmin(key))
+    return int(width[best]), int(height[best])
+
+
+def area(chosen):
+    """Bounding box of the top cell: row placement, margin and guard ring of layout/build.py."""
+    chosen = _design(chosen)
+    width, height = place([size for _, _, size in _sizes(chosen)])
+    margin = build.RING_GAP + build.RING + TOP_EDGE
+    return Size(chosen.cell, build._even(width + 2 * margin) / 1000,
+                build._even(height + 2 * margin) / 1000)

@@ -2,7 +2,7 @@
 
 gerfold sizes the fine front end of a 6-bit folding and interpolating ADC on the SKY130 process and proves each sizing on a laid-out block. The block is fold_slice: two 4-times folders of cross-coupled nfet_01v8_lvt pairs with res_high_po loads, the reference ladder with its extension below REFLO, a ring-closed resistive interpolator that gives a third output between the two folders, and a bias mirror, at a 1.5 V supply. The architecture follows Design of a CMOS 6-bit Folding and Interpolating Analog to Digital Converter (Chapters 1 and 2).
 
-From a design file (designs/fold_slice.toml) gerfold writes xschem schematics and symbols of every cell and of two testbenches into build/xschem/, netlists them with xschem in batch mode (build/netlist/fold_slice.spice is the LVS schematic) and writes the ngspice decks that signoff runs. The layout is built from Magic's sky130 device generators, placed and wired in klayout.db. The first design file holds sizes chosen by hand, and the sizer is not built yet. signoff/pending lists every open part.
+From a design file (designs/fold_slice.toml) gerfold writes xschem schematics and symbols of every cell and of two testbenches into build/xschem/, netlists them with xschem in batch mode (build/netlist/fold_slice.spice is the LVS schematic) and writes the ngspice decks that signoff runs. The layout is built from Magic's sky130 device generators, placed and wired in klayout.db. The first design file holds sizes chosen by hand. The gm/ID tables and the budget equations of the sizer are built (doc/budget.rst), its search is not. signoff/pending lists every open part.
 
 `make extract` runs `signoff extract` and then `python3 -m gerfold orient`, which turns every MOS finger of Magic's netlist to the drain and source of the schematic. signoff/fold_slice.toml names that netlist as the extracted one, so signoff checks it against the schematic and simulates every row on it. doc/benches.rst gives the reason, a fivefold slower dc sweep with half of the fingers reversed.
 
@@ -39,12 +39,18 @@ Run the tests:
 
 The whole CI job, including the installs, is `bash .ci/run`. It also runs `make check-layout`.
 
+## Budget and characterisation
+
+`make tables` sweeps nfet_01v8_lvt, nfet_01v8 and pfet_01v8 with ngspice at the five locked corners and at sf and fs, and writes their gm/ID tables (build/tables/<model>__<corner>.npz, one per device and corner), the res_high_po units (build/tables/resistors.json) and a manifest of the kit files and the grid, about 100 MB in all. The tables are not committed. TABLES_TIME
+
+`python3 -m gerfold budget` evaluates the budget equations of the slice from those tables at the chosen corners, slice positions and crossings, loading the output nodes with the wiring and drain diffusions of the last extracted netlist when there is one. With `--against` it holds every term to a decomposition run and prints the misses. `python3 -m gerfold decompose` is that decomposition: it takes each crossing apart by device on the schematic or extracted netlist, with ngspice. doc/budget.rst gives both, with the recorded agreement. CI runs the decomposition on the emitted schematic at tt.
+
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | designs/ | design files (every device size and value) |
-| gerfold/ | the package: design file reader, cell descriptions, xschem writer, testbenches |
+| gerfold/ | the package: design file reader, cell descriptions, xschem writer, testbenches, gm/ID tables, budget, area model, decomposition |
 | layout/ | Magic device scripts and the klayout.db placement and wiring |
 | signoff/ | the locked specification, the signoff configuration and the list of open items |
 | tests/ | unit tests; tests/faults/ holds the patches of the planted faults (doc/faults.rst) |

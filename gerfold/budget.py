@@ -328,8 +328,9 @@ class Slice:
             return current(vin, vs, vout_in) + current(vref, vs, vout_ref) - self.tail_current(vs)
 
         top = min(max(vin, vref), float(max(self.pair.vsb))) - 1e-6
+        bottom = max(1e-6, max(vin, vref) - float(max(self.pair.vgs)) + 1e-6)
         try:
-            vs = brentq(balance, 1e-6, top, xtol=1e-9)
+            vs = brentq(balance, bottom, top, xtol=1e-9)
         except ValueError:
             raise BudgetError(f"{self.corner.name}: no pair source voltage for VIN {vin:.3f} V "
                               f"against {vref:.3f} V") from None

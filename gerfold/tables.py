@@ -86,7 +86,7 @@ def _steps(start, stop, step):
 
 
 GRIDS = {
-    "full": Grid("full", _steps(0, 1.5, 0.025), (0.0, 0.01, 0.025) + _steps(0.05, 1.5, 0.05),
+    "full": Grid("full", _steps(0, 1.8, 0.025), (0.0, 0.01, 0.025) + _steps(0.05, 1.5, 0.05),
                  (0.0, 0.2, 0.4, 0.6, 0.8, 1.0),
                  {name: device.lengths for name, device in DEVICES.items()}),
     "coarse": Grid("coarse", _steps(0, 1.5, 0.05), (0.0, 0.1, 0.25, 0.5, 1.0, 1.5), (0.0, 0.2, 0.4),

@@ -337,17 +337,14 @@ class Slice:
         state = PairState(vs=vs, i_in=current(vin, vs, vout_in), i_ref=current(vref, vs, vout_ref),
                           i_tail=self.tail_current(vs), gm_in=0, gm_ref=0, gmb_in=0, gmb_ref=0,
                           gds_in=0, gds_ref=0, g_tail=0, gm_tail=0, vgs_ref=vref - vs)
-        for side, vg, vout, i in (("in", vin, vout_in, state.i_in), ("ref", vref, vout_ref, state.i_ref)):
-            vgs, vds = max(vg - vs, 0.0), max(vout - vs, 0.0)
-            if i > 0:
-                setattr(state, f"gm_{side}", self.pair.at("gm_id", vgs=vgs, vds=vds, vsb=vs, l=mos.l) * i)
-                setattr(state, f"gmb_{side}", self.pair.at("gmbs_id", vgs=vgs, vds=vds, vsb=vs, l=mos.l) * i)
-                setattr(state, f"gds_{side}", self.pair.at("gds_id", vgs=vgs, vds=vds, vsb=vs, l=mos.l) * i)
-        vds_tail = min(max(vs, 0.0), self.vdd)
-        state.g_tail = self.tail.at("gds_id", vgs=self.v_nbias, vds=vds_tail, vsb=0.0,
-                                    l=chosen.tail.l) * state.i_tail
-        state.gm_tail = self.tail.at("gm_id", vgs=self.v_nbias, vds=vds_tail, vsb=0.0,
-                                     l=chosen.tail.l) * state.i_tail
+        for side, vg, vout in (("in", vin, vout_in), ("ref", vref, vout_ref)):
+            bias = dict(vgs=max(vg - vs, 0.0), vds=max(vout - vs, 0.0), vsb=vs, l=mos.l)
+            setattr(state, f"gm_{side}", self.pair.at("gm_w", **bias) * mos.w)
+            setattr(state, f"gmb_{side}", self.pair.at("gmbs_w", **bias) * mos.w)
+            setattr(state, f"gds_{side}", self.pair.at("gds_w", **bias) * mos.w)
+        bias = dict(vgs=self.v_nbias, vds=min(max(vs, 0.0), self.vdd), vsb=0.0, l=chosen.tail.l)
+        state.g_tail = self.tail.at("gds_w", **bias) * chosen.tail.w
+        state.gm_tail = self.tail.at("gm_w", **bias) * chosen.tail.w
         return state
 
     def folder_pairs(self, folder, vin, volts):
@@ -447,8 +444,8 @@ class Slice:
                 drains[node_ref] += st.gds_ref * (source - st.gm_ref - st.gmb_ref - st.gds_ref) / source
         for node in ("ap", "an", "bp", "bn"):
             vsd = max(self.vdd - volts[node], 0.0)
-            drains[node] += self.bleed.at("gds_id", vgs=self.v_sg, vds=vsd, vsb=0.0,
-                                          l=self.design.bleed.l) * bleed[node]
+            drains[node] += self.bleed.at("gds_w", vgs=self.v_sg, vds=vsd, vsb=0.0,
+                                          l=self.design.bleed.l) * self.design.bleed.w
         return drains
 
     def small_signal(self, vin):
@@ -507,7 +504,7 @@ class Slice:
             sigma = mismatch.vt_sigma(chosen.bleed.model, chosen.bleed.w, chosen.bleed.l)
             for device, node in (("MBP", f"{folder}p"), ("MBN", f"{folder}n")):
                 vsd = max(self.vdd - volts[node], 0.0)
-                gm = self.bleed.at("gm_id", vgs=self.v_sg, vds=vsd, vsb=0.0, l=chosen.bleed.l) * bleed[node]
+                gm = self.bleed.at("gm_w", vgs=self.v_sg, vds=vsd, vsb=0.0, l=chosen.bleed.l) * chosen.bleed.w
                 shifts[f"{names[folder]}/{device}"] = shift({node: -gm * sigma}) / slope
 
         # resistor strings
@@ -1100,7 +1097,7 @@ def command(args):
               f"of {data.get('netlist', '?')}")
         if args.rst:
             title = f"budget against the decomposition of {os.path.basename(data.get('netlist', '?'))}"
-            source = "gerfold budget " + " ".join(args.argv)
+            source = "python3 -m gerfold " + " ".join(args.argv)
             with open(args.rst, "w") as handle:
                 handle.write(agreement_table(rows, title, source))
             print(f"wrote {args.rst}")

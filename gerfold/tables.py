@@ -18,7 +18,8 @@ DIFFUSION = 0.29              # um, drain and source diffusion length (ad = 0.29
 TIMEOUT = 3600                # s, hang guard for one ngspice run
 
 QUANTITIES = ("id_w", "gm_id", "gds_id", "gmbs_id", "vth", "vdsat",
-              "cgg_w", "cgs_w", "cgd_w", "cdd_w", "cjd_w", "cj_gate_w", "cj_area", "cj_side")
+              "cgg_w", "cgs_w", "cgd_w", "cdd_w", "cjd_w", "cj_gate_w", "cj_area", "cj_side",
+              "gm_w", "gds_w", "gmbs_w")
 # Two more fingers at the first length split the drain junction into its gate edge, area and
 # outer sidewall: one with no diffusion given (the schematic's devices), one with twice the area.
 JUNCTIONS = ((0.0, 0.0), (2 * DIFFUSION * WIDTH, 2 * (WIDTH + DIFFUSION)))
@@ -300,9 +301,12 @@ def derive(raw, vds, device, corner, junctions=None):
     with np.errstate(divide="ignore", invalid="ignore"):
         for quantity, name in zip(RATIOS, ("gm", "gds", "gmbs")):
             table[quantity] = np.abs(raw[name]) / current
-    # The ratios are left undefined at VDS = 0, where the drain current is zero.
+    # The ratios are left undefined at VDS = 0, where the drain current is zero; the
+    # conductances per width hold there too, for a device in deep triode.
     for quantity in RATIOS:
         table[quantity][:, vds == 0] = np.nan
+    for quantity, name in (("gm_w", "gm"), ("gds_w", "gds"), ("gmbs_w", "gmbs")):
+        table[quantity] = np.abs(raw[name]) / WIDTH
     table["vth"] = np.abs(raw["vth"])
     table["vdsat"] = np.abs(raw["vdsat"])
 

@@ -47,6 +47,8 @@ class Mos:
             return (self.id_w(vgs, vds + h, vsb, l) - self.id_w(vgs, low, vsb, l)) / (vds + h - low) / current
         if quantity == "gmbs_id":
             return (self.id_w(vgs, vds, vsb, l) - self.id_w(vgs, vds, vsb + h, l)) / h / current
+        if quantity in ("gm_w", "gds_w", "gmbs_w"):
+            return self.at(quantity[:-2] + "_id", vgs, max(vds, 1e-3), vsb, l) * self.id_w(vgs, max(vds, 1e-3), vsb, l)
         if quantity == "vth":
             return self.vth(vsb)
         if quantity == "vdsat":

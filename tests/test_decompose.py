@@ -1,11 +1,12 @@
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from gerfold import benches, decompose, design
+from gerfold import benches, decompose, design, mismatch
 from gerfold.cli import main
 
 CASES = Path(__file__).parent / "cases"
@@ -255,3 +256,48 @@ def test_models_follow_the_corner(chosen):
     names = [os.path.basename(line.split()[1]) for line in lines if line.startswith(".include")]
     assert "parameters_fet_ss.spice" in names and "parameters_res_high.spice" in names
     assert "res_high__cap_high.spice" in names and "res_typical__cap_typical.spice" not in names
+
+
+# A SECOND SIMULATION OF TWO SHIFTS
+def _crossing_of(chosen, head, label):
+    start, stop = benches.sweep(chosen)
+    control = [".control", "set num_threads=1", "set dpolydegree=4",
+               f"dc VVIN {start:.6g} {stop:.6g} {benches.STEP:.6g}"]
+    control += benches._search(chosen, ["a2"]) + ["print x_a2", ".endc", ".end"]
+    text = decompose.simulate(head + "\n".join(control) + "\n", label)
+    found = re.search(r"^x_a2\s*=\s*(\S+)$", text, re.M)
+    assert found, f"{label}: no crossing printed"
+    return float(found.group(1))
+
+
+def test_one_sigma_steps_against_a_resweep(chosen):
+    # a tail's threshold as a gate step, and a ladder string made longer through the kit's own
+    # resistor model, each re-swept and set against the decomposition's linear shift
+    results, prepared = decompose.run(chosen, SCHEMATIC, SCHEMATIC, ["tt"], [0], 1, crossings=["a2"])
+    terms = results[0][2]["a2"]
+    corner = decompose.load_corners(["tt"])[0]
+    text = decompose.deck(chosen, prepared, decompose.kit_path(chosen), corner, 0, ["a2"],
+                          decompose.slice_role)
+    head = text[:text.index(".control")]
+    base = _crossing_of(chosen, head, "nominal")
+
+    finger = next(line for line in head.splitlines() if line.lower().startswith("x_xfa_xmt1 "))
+    source = "v_g" + re.search(r"dq_g(\d+)", finger).group(1)
+    sigma = decompose.vth_sigma(decompose.kit_path(chosen), chosen.tail.model, chosen.tail.w,
+                                chosen.tail.l)
+    lines = [re.sub(rf"^({source} \S+ \S+) 0$", rf"\g<1> {-sigma:.9g}", line) for line in head.splitlines()]
+    assert lines != head.splitlines()
+    moved = _crossing_of(chosen, "\n".join(lines) + "\n", "tail step")
+    assert (moved - base) * 1000 == pytest.approx(terms["shift:XFA/MT1"], rel=0.02)
+
+    string = prepared.strings["R(t1,t8)"]
+    head_r, body_r = mismatch.unit_resistances(string.model, chosen.unit_l)
+    step = decompose.unit_sigma(decompose.kit_path(chosen), string.model, chosen.unit_l) \
+        / math.sqrt(len(string.units)) * (head_r + body_r)
+    longer = chosen.unit_l + step * (chosen.unit_l + 0.247) / body_r
+    names = {unit.deck_name for unit in string.units}
+    lines = [re.sub(r"\bl=4\.2\b", f"l={longer:.6f}", line)
+             if line.split() and line.split()[0].lower() in names else line
+             for line in head.splitlines()]
+    moved = _crossing_of(chosen, "\n".join(lines) + "\n", "longer string")
+    assert (moved - base) * 1000 == pytest.approx(terms["shift:R(t1,t8)"], rel=0.02)

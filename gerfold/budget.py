@@ -337,14 +337,14 @@ class Slice:
         state = PairState(vs=vs, i_in=current(vin, vs, vout_in), i_ref=current(vref, vs, vout_ref),
                           i_tail=self.tail_current(vs), gm_in=0, gm_ref=0, gmb_in=0, gmb_ref=0,
                           gds_in=0, gds_ref=0, g_tail=0, gm_tail=0, vgs_ref=vref - vs)
-        for side, vg, vout in (("in", vin, vout_in), ("ref", vref, vout_ref)):
+        for side, vg, vout, current in (("in", vin, vout_in, state.i_in),
+                                        ("ref", vref, vout_ref, state.i_ref)):
             bias = dict(vgs=max(vg - vs, 0.0), vds=max(vout - vs, 0.0), vsb=vs, l=mos.l)
-            setattr(state, f"gm_{side}", self.pair.at("gm_w", **bias) * mos.w)
-            setattr(state, f"gmb_{side}", self.pair.at("gmbs_w", **bias) * mos.w)
-            setattr(state, f"gds_{side}", self.pair.at("gds_w", **bias) * mos.w)
+            for name, quantity in (("gm", "gm"), ("gmb", "gmbs"), ("gds", "gds")):
+                setattr(state, f"{name}_{side}", _conductance(self.pair, quantity, bias, current, mos.w))
         bias = dict(vgs=self.v_nbias, vds=min(max(vs, 0.0), self.vdd), vsb=0.0, l=chosen.tail.l)
-        state.g_tail = self.tail.at("gds_w", **bias) * chosen.tail.w
-        state.gm_tail = self.tail.at("gm_w", **bias) * chosen.tail.w
+        state.g_tail = _conductance(self.tail, "gds", bias, state.i_tail, chosen.tail.w)
+        state.gm_tail = _conductance(self.tail, "gm", bias, state.i_tail, chosen.tail.w)
         return state
 
     def folder_pairs(self, folder, vin, volts):
@@ -444,8 +444,8 @@ class Slice:
                 drains[node_ref] += st.gds_ref * (source - st.gm_ref - st.gmb_ref - st.gds_ref) / source
         for node in ("ap", "an", "bp", "bn"):
             vsd = max(self.vdd - volts[node], 0.0)
-            drains[node] += self.bleed.at("gds_w", vgs=self.v_sg, vds=vsd, vsb=0.0,
-                                          l=self.design.bleed.l) * self.design.bleed.w
+            bias = dict(vgs=self.v_sg, vds=vsd, vsb=0.0, l=self.design.bleed.l)
+            drains[node] += _conductance(self.bleed, "gds", bias, bleed[node], self.design.bleed.w)
         return drains
 
     def small_signal(self, vin):
@@ -504,7 +504,8 @@ class Slice:
             sigma = mismatch.vt_sigma(chosen.bleed.model, chosen.bleed.w, chosen.bleed.l)
             for device, node in (("MBP", f"{folder}p"), ("MBN", f"{folder}n")):
                 vsd = max(self.vdd - volts[node], 0.0)
-                gm = self.bleed.at("gm_w", vgs=self.v_sg, vds=vsd, vsb=0.0, l=chosen.bleed.l) * chosen.bleed.w
+                bias = dict(vgs=self.v_sg, vds=vsd, vsb=0.0, l=chosen.bleed.l)
+                gm = _conductance(self.bleed, "gm", bias, bleed[node], chosen.bleed.w)
                 shifts[f"{names[folder]}/{device}"] = shift({node: -gm * sigma}) / slope
 
         # resistor strings
@@ -823,6 +824,14 @@ class Slice:
                                  vsb=state.vs, l=self.design.pair.l)
             found.append((vds, vdsat))
         return least_margin(found)
+
+
+def _conductance(table, quantity, bias, current, width):
+    """gm, gmbs or gds (S) of a device: its ratio to the drain current where the table holds
+    one, which interpolates closely, and the conductance per width below the first VDS step."""
+    if bias["vds"] >= table.vds[1] and current > 0:
+        return table.at(f"{quantity}_id", **bias) * current
+    return table.at(f"{quantity}_w", **bias) * width
 
 
 def _source_conductance(st):

@@ -13,6 +13,7 @@ JUNCTION = 1.0e-15         # F/um of width at zero bias
 class Mos:
     vsb = (0.0, 0.9)
     vgs = (0.0, 1.8)
+    vds = (0.0, 0.01, 1.8)
 
     def __init__(self, vth, slope_factor, mobility, gamma=0.4, phi=0.8, lam=0.02):
         self.vth0, self.n, self.k = vth, slope_factor, mobility

@@ -113,6 +113,10 @@ split of the seven blocks into rows, as ``build.place`` does, but scores all 877
 with numpy. tests/test_area.py checks that both pick the same box for random block sizes, and
 reads the generator rules back from the kit.
 
+Some spacings are bare numbers in layout/mos.py and layout/build.py, and gerfold/area.py
+restates them. A change to one of them there shows in the tests only once the recorded layouts
+are built and recorded again.
+
 The folder rows keep their clearance to the p+ ring from the pair cell alone, so a tail cell
 taller than a pair cell reaches across the ring, and its diffusion overlaps the ring's tap. The
 model follows the box as drawn, which is taller than the ring. The row plan in layout/mos.py

@@ -41,7 +41,7 @@ The whole CI job, including the installs, is `bash .ci/run`. It also runs `make 
 
 ## Budget and characterisation
 
-`make tables` sweeps nfet_01v8_lvt, nfet_01v8 and pfet_01v8 with ngspice at the five locked corners and at sf and fs, and writes their gm/ID tables (build/tables/<model>__<corner>.npz, one per device and corner), the res_high_po units (build/tables/resistors.json) and a manifest of the kit files and the grid, about 100 MB in all. The tables are not committed. TABLES_TIME
+`make tables` sweeps nfet_01v8_lvt, nfet_01v8 and pfet_01v8 with ngspice at the five locked corners and at sf and fs, and writes their gm/ID tables (build/tables/<model>__<corner>.npz, one per device and corner), the res_high_po units (build/tables/resistors.json) and a manifest of the kit files and the grid, about 100 MB in all. The tables are not committed. At 8930745 it took 15 s on 8 cores and 39 s on two (`taskset -c 6,7 make tables`).
 
 `python3 -m gerfold budget` evaluates the budget equations of the slice from those tables at the chosen corners, slice positions and crossings, loading the output nodes with the wiring and drain diffusions of the last extracted netlist when there is one. With `--against` it holds every term to a decomposition run and prints the misses. `python3 -m gerfold decompose` is that decomposition: it takes each crossing apart by device on the schematic or extracted netlist, with ngspice. doc/budget.rst gives both, with the recorded agreement. CI runs the decomposition on the emitted schematic at tt.
 

@@ -72,6 +72,8 @@ fraction of VIN that the common source follows, and through Cgd, by the drain's 
 response of an output is then the sum over every pair of its drain currents, with its
 reference moved by the ladder, through the node network. The bandwidth is where that
 response falls 3 dB.
+A decoupling capacitor from every used tap to VSS can be given to the model
+(``Slice(..., decoupling=C)``); the slice has none yet.
 
 The closed-form relations are sympy expressions in gerfold/budget.py, each with a unit test
 against a hand calculation:

@@ -216,11 +216,11 @@ class PairState:
 class Slice:
     """The DC and small-signal model of the slice at one corner and slice position."""
 
-    def __init__(self, chosen, tables, corner, slice_pos=0, parasitics=None):
+    def __init__(self, chosen, tables, corner, slice_pos=0, decoupling=0.0):
         self.design = chosen
+        self.decoupling = decoupling  # F from every used tap to VSS
         self.corner = corner
         self.slice_pos = slice_pos
-        self.parasitics = parasitics or {}
         self.vdd = corner.vdd
         self.pair = tables.mos(chosen.pair.model, corner.name)
         self.tail = tables.mos(chosen.tail.model, corner.name)
@@ -681,7 +681,8 @@ class Slice:
         for tap in chosen.used_taps:
             name = circuit.tap_net(tap).lower()
             load, feed = self.tap_coupling(tap, pairs, z, index, volts)
-            net.capacitor(name, None, load + parasitics.get("wiring", {}).get(name, 0.0))
+            net.capacitor(name, None, load + parasitics.get("wiring", {}).get(name, 0.0)
+                          + self.decoupling)
             feeds[name] = feed
         return net, feeds
 

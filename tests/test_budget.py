@@ -364,3 +364,12 @@ def test_crossing_nearest_the_ideal_of_two(chosen, zeros, expected):
     first, second = (ideal + zero for zero in zeros)
     model.differential = lambda output, x: (x - first) * (x - second)
     assert model.crossing("a", 2) == pytest.approx(ideal + expected, abs=1e-6)
+
+
+def test_decoupling_restores_the_tap_drive(chosen, tt_slice):
+    plain = tt_slice.terms("a", 3)
+    decoupled = budget.Slice(chosen, Tables(), budget.corners()["tt"], 0, decoupling=2e-12).terms("a", 3)
+    assert decoupled["drive_tap16_30"] > plain["drive_tap16_30"]
+    assert decoupled["bw_mhz"] > plain["bw_mhz"]
+    # the tap's own pole falls with the extra capacitance
+    assert decoupled["f_tap16_mhz"] < plain["f_tap16_mhz"]

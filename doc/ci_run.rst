@@ -65,3 +65,31 @@ benches and netlist. The crossing runs of this run took 6 to 14 s each on the tw
 machine was slower than the one of the first run. The limit of 60 minutes still holds, with
 about ten minutes to spare. The faults added five minutes, because each spec entry simulates
 its one row at five corners and two slice positions without mismatch samples.
+
+Run with the decomposition
+--------------------------
+
+We timed the same command on a clean clone of commit 496f1e2, which adds the unit tests of the
+tables, the area model, the budget and the decomposition, and the decomposition run at tt. It
+exited 0 after 2799 s (46.6 minutes), with ``SIGNOFF OPEN`` as the last line of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - pip install, ``make emit layout extract``
+     - 17
+   * - ``make check-layout`` and tests (208)
+     - 29
+   * - ``gerfold decompose`` at tt, both slice positions
+     - 51
+   * - signoff lock, drc, lvs, pex (as each reports)
+     - 49
+   * - signoff spec (unchanged benches, 420 runs)
+     - 2430
+   * - signoff faults
+     - 263
+
+The decomposition and the new tests add under 1.5 minutes. The limit of 60 minutes holds with
+about 13 minutes to spare.

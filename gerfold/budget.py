@@ -906,14 +906,13 @@ def parasitics(path):
     return {"wiring": wiring, "coupling": coupling, "diffusion": diffusion}
 
 
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
 def _spice_number(word, path):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(meg|[fpnumk])?", word.lower())
-    if not match:
-        raise BudgetError(f"{path}: {word!r} is not a number")
-    return float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
+    try:
+        return decompose.number(word, path)
+    except decompose.DecomposeError as error:
+        raise BudgetError(f"{error}, not a number") from None
+
+
 
 
 # EVALUATION

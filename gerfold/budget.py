@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 
 import numpy as np
@@ -96,18 +95,13 @@ class Corner:
 
 def corners(path=LIMITS):
     try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BudgetError(f"{path}: {error}") from None
-    found = {}
-    for entry in data.get("corner", []):
-        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]),
-                                      float(entry["vdd"]), entry.get("res", "typical"),
-                                      entry.get("cap", "typical"))
-    if not found:
-        raise BudgetError(f"{path}: no corners")
-    return found
+        entries = decompose.load_corners(None, path)
+    except decompose.DecomposeError as error:
+        raise BudgetError(str(error)) from None
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["temp"]),
+                                  float(entry["vdd"]), entry.get("res", "typical"),
+                                  entry.get("cap", "typical"))
+            for entry in entries}
 
 
 # NETWORK

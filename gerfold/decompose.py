@@ -12,7 +12,7 @@ import tempfile
 import tomllib
 from dataclasses import dataclass, field
 
-from gerfold import benches, design, mismatch
+from gerfold import benches, design, mismatch, tables
 from gerfold.circuit import TOP_PORTS, tap_net
 
 LIMITS = "signoff/fold_slice.limits.toml"
@@ -420,30 +420,13 @@ def _cell_text(prepared, cell, injected):
 
 
 def model_lines(kit_root, corner):
-    """The model section of the corner's process, as signoff writes it into its run decks."""
-    folder = os.path.join(kit_root, "libs.tech", "combined")
-    library = os.path.join(folder, "sky130.lib.spice")
-
-    def section(path, name):
-        match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", read(path, "model library"), re.S | re.M)
-        if not match:
-            raise DecomposeError(f"{path}: no section {name}")
-        for line in match.group(1).split("\n"):
-            words = [word.strip("\"'") for word in line.split()]
-            if line.startswith(".lib "):
-                yield from section(os.path.join(os.path.dirname(path), words[1]), words[2])
-            elif line.startswith(".include "):
-                yield f".include {os.path.join(os.path.dirname(path), words[1])}"
-            elif line.startswith("."):
-                yield line
-
-    text = "\n".join(section(library, corner["process"]))
-    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
-    if res != "typ":
-        # The kit pairs its passive corners with typical transistors, so they are swapped in.
-        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
-        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-    return text.split("\n")
+    """The model section of a corner, as signoff writes it into its run decks."""
+    held = tables.Corner(corner["name"], corner["process"], corner["temp"],
+                         corner.get("res", "typical"), corner.get("cap", "typical"))
+    try:
+        return tables.model_lines(held, os.path.join(kit_root, "libs.tech", "combined"))
+    except tables.TableError as error:
+        raise DecomposeError(str(error)) from None
 
 
 def _node(net, ports):
@@ -726,12 +709,18 @@ def terms(found, chosen, prepared, kit_root, crossings, group, role, where):
 
 # RUNS
 def load_corners(names, path=LIMITS):
+    """The corners of the limits file, by name (every one when names is None), as tables."""
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
     except FileNotFoundError:
         raise DecomposeError(f"{path}: no such limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DecomposeError(f"{path}: {error}") from None
     known = {entry["name"]: entry for entry in table.get("corner", [])}
+    if not known:
+        raise DecomposeError(f"{path}: no corners")
+    names = list(known) if names is None else names
     unknown = [name for name in names if name not in known]
     if unknown:
         raise DecomposeError(f"no corner {', '.join(unknown)} in {path} "

@@ -129,16 +129,18 @@ def kit_files(corner, root=None):
     return files
 
 
-def _preamble(title, corner):
-    lines = [f"* {title}",
-             ".param MC_MM_SWITCH=0",
+def model_lines(corner, root=None):
+    """Monte Carlo switched off, then the corner's model includes."""
+    lines = [".param MC_MM_SWITCH=0",
              ".param MC_PR_SWITCH=0",
              ".param corner_factor=1",
              ".param process_mc_factor=1",
              ".param mismatch_factor=1"]
-    lines += [f".include {path}" for path in kit_files(corner)]
-    lines += [".option seed=1", f".temp {corner.temp:g}"]
-    return lines
+    return lines + [f".include {path}" for path in kit_files(corner, root)]
+
+
+def _preamble(title, corner):
+    return [f"* {title}"] + model_lines(corner) + [".option seed=1", f".temp {corner.temp:g}"]
 
 
 # NGSPICE

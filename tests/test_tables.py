@@ -248,3 +248,11 @@ def test_raw_file_cut_short():
 def test_command_fails_with_a_message(tmp_path, capsys):
     assert cli.main(["tables", "--out", str(tmp_path), "-j", "0"]) == 1
     assert "at least one ngspice run" in capsys.readouterr().err
+
+
+def test_locked_corners_match_the_limits_file():
+    from gerfold import decompose
+    for entry in decompose.load_corners(None):
+        corner = tables.CORNERS[entry["name"]]
+        assert (corner.process, corner.temp, corner.res, corner.cap) == (
+            entry["process"], entry["temp"], entry.get("res", "typical"), entry.get("cap", "typical"))

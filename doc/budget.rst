@@ -12,7 +12,7 @@ Tables
 ------
 
 ``make tables`` sweeps nfet_01v8_lvt, nfet_01v8 and pfet_01v8 over VGS (0 to 1.8 V), VDS
-(0 to 1.5 V), VSB (0 to 1.0 V) and L, one finger of 5 um, at the five locked corners and at sf
+(0 to 1.5 V), VSB (0 to 1.2 V) and L, one finger of 5 um, at the five locked corners and at sf
 and fs. The model files are included exactly as signoff includes them. Every figure is per um
 of width, and the PMOS figures are magnitudes.
 
@@ -24,7 +24,15 @@ of width, and the PMOS figures are magnitudes.
 - Each res_high_po unit is a head, which does not scale with L and has no temperature
   coefficient in the kit, and a body, with its capacitance to the body terminal.
 
-``make tables`` took 15 s on 8 cores and 39 s on two (``taskset -c 6,7``), at 8930745.
+``make tables`` took 15 s on 8 cores and 39 s on two (``taskset -c 6,7``), at 8930745, when the
+VSB grid ended at 1.0 V. It was carried to 1.2 V for the sizer, whose higher ranges put the top
+of the sweep's common sources above 1.0 V.
+
+A lookup interpolates from the 16 grid points round the bias, in the same order as the curve
+over VGS (linear in VDS, then log ID for VSB, L and VGS), and agrees with it to 1e-14. The
+budget's pair sources and crossings start from the last solution, and its network solves
+take only the columns they need. At tt, slice position 0, the twelve crossings took 47 s before
+these changes and 4 s after, with the same terms to 5e-5.
 
 The model
 ---------

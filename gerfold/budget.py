@@ -148,28 +148,46 @@ class Network:
             self.capacitor(ends[k], None, capacitance / segments / 2)
             self.capacitor(ends[k + 1], None, capacitance / segments / 2)
 
+    def _stamped(self):
+        """Conductance and capacitance matrices, built once the elements are all in."""
+        held = (len(self.nodes), len(self.resistors), len(self.capacitors), len(self.conductances))
+        if getattr(self, "_held", None) != held:
+            size = len(self.nodes)
+            conductance = np.zeros((size, size))
+            capacitance = np.zeros((size, size))
+
+            def stamp(y, a, b, value):
+                for one, other in ((a, b), (b, a)):
+                    if one is not None:
+                        y[one, one] += value
+                        if other is not None:
+                            y[one, other] -= value
+
+            for a, b, value in self.resistors:
+                stamp(conductance, a, b, 1 / value)
+            for a, b, value in self.capacitors:
+                stamp(capacitance, a, b, value)
+            for a, value in self.conductances:
+                stamp(conductance, a, None, value)
+            self._matrices = (conductance, capacitance)
+            self._held = held
+        return self._matrices
+
     def matrix(self, frequency=0.0):
-        size = len(self.nodes)
-        y = np.zeros((size, size), dtype=complex)
-        omega = 2 * math.pi * frequency
-
-        def stamp(a, b, value):
-            for one, other in ((a, b), (b, a)):
-                if one is not None:
-                    y[one, one] += value
-                    if other is not None:
-                        y[one, other] -= value
-
-        for a, b, value in self.resistors:
-            stamp(a, b, 1 / value)
-        for a, b, value in self.capacitors:
-            stamp(a, b, 1j * omega * value)
-        for a, value in self.conductances:
-            stamp(a, None, value)
-        return y
+        conductance, capacitance = self._stamped()
+        return conductance + (2j * math.pi * frequency) * capacitance
 
     def impedance(self, frequency=0.0):
         return np.linalg.inv(self.matrix(frequency))
+
+    def columns(self, frequency, nodes):
+        """Columns of the impedance matrix at the given node indices; every element here is
+        reciprocal, so they are its rows as well."""
+        size = len(self.nodes)
+        unit = np.zeros((size, len(nodes)))
+        for column, node in enumerate(nodes):
+            unit[node, column] = 1.0
+        return np.linalg.solve(self.matrix(frequency), unit)
 
 
 def ring_strings(units):
@@ -229,6 +247,8 @@ class Slice:
         self.unit_cap = unit.cap(chosen.unit_l)
         self.r_load = chosen.load_units * self.unit
         self.r_ring = chosen.interpolator_units * self.unit
+        self._sources = {}
+        self._solved = {}
         self._bias()
         self._ladder()
 
@@ -323,11 +343,21 @@ class Slice:
 
         top = min(max(vin, vref), float(max(self.pair.vsb))) - 1e-6
         bottom = max(1e-6, max(vin, vref) - float(max(self.pair.vgs)) + 1e-6)
-        try:
-            vs = brentq(balance, bottom, top, xtol=1e-9)
-        except ValueError:
-            raise BudgetError(f"{self.corner.name}: no pair source voltage for VIN {vin:.3f} V "
-                              f"against {vref:.3f} V") from None
+        vs = None
+        # the source moves by millivolts between calls, so a narrow bracket round the last
+        # solution of the same pair is tried before the whole range
+        last = self._sources.get((vref, vout_in > vout_ref))
+        if last is not None:
+            low, high = max(bottom, last - 0.004), min(top, last + 0.004)
+            if low < high and balance(low) * balance(high) < 0:
+                vs = brentq(balance, low, high, xtol=1e-9)
+        if vs is None:
+            try:
+                vs = brentq(balance, bottom, top, xtol=1e-9)
+            except ValueError:
+                raise BudgetError(f"{self.corner.name}: no pair source voltage for VIN {vin:.3f} V "
+                                  f"against {vref:.3f} V") from None
+        self._sources[(vref, vout_in > vout_ref)] = vs
         state = PairState(vs=vs, i_in=current(vin, vs, vout_in), i_ref=current(vref, vs, vout_ref),
                           i_tail=self.tail_current(vs), gm_in=0, gm_ref=0, gmb_in=0, gmb_ref=0,
                           gds_in=0, gds_ref=0, g_tail=0, gm_tail=0, vgs_ref=vref - vs)
@@ -374,6 +404,8 @@ class Slice:
     # DC SOLUTION
     def solve(self, vin, iterations=8):
         """Node voltages, pair states and bleed currents at an input voltage."""
+        if vin in self._solved:
+            return self._solved[vin]
         net = self.network()
         z = net.impedance().real
         index = net.nodes
@@ -396,6 +428,7 @@ class Slice:
             if change < 1e-8:
                 break
         self._start = volts
+        self._solved[vin] = (volts, pairs, bleed)
         return volts, pairs, bleed
 
     def differential(self, output, vin):
@@ -406,6 +439,18 @@ class Slice:
         """VIN (V) at the crossing, searched within the bench's window of the ideal input."""
         ideal = self.ideal(output, fold)
         near = (ideal - 0.0125, ideal + 0.0125)
+        # the output is nearly linear here, so a secant step lands in a few solves
+        x0, x1 = ideal, ideal + 0.0005
+        f0, f1 = self.differential(output, x0), self.differential(output, x1)
+        for _ in range(12):
+            if f1 == f0 or not near[0] <= x1 <= near[1]:
+                break
+            x0, x1, f0 = x1, x1 - f1 * (x1 - x0) / (f1 - f0), f1
+            f1 = self.differential(output, x1)
+            if abs(x1 - x0) < 1e-8:
+                if near[0] <= x1 <= near[1]:
+                    return x1
+                break
         if self.differential(output, near[0]) * self.differential(output, near[1]) < 0:
             return brentq(lambda x: self.differential(output, x), *near, xtol=1e-8)
         low, high = ideal - benches.WINDOW, ideal + benches.WINDOW
@@ -456,7 +501,7 @@ class Slice:
         d_ref = st.gm_ref * gate_ref - (st.gm_ref + st.gmb_ref + st.gds_ref) * vs
         return d_in, d_ref
 
-    def terms(self, output, fold, parasitics=None):
+    def terms(self, output, fold, parasitics=None, taps=True):
         """Every budget term of one crossing, keyed as the decomposition names them."""
         x = self.crossing(output, fold)
         volts, pairs, bleed, index, z = self.small_signal(x)
@@ -546,7 +591,7 @@ class Slice:
         terms["shifts"] = {name: value * 1000 for name, value in shifts.items()}
 
         # BANDWIDTH
-        terms.update(self._bandwidth(output, fold, x, volts, pairs, index, z, slope, parasitics))
+        terms.update(self._bandwidth(output, fold, x, volts, pairs, index, z, slope, parasitics, taps))
         terms["idd_ua"] = self.supply(x) * 1e6
         return terms
 
@@ -689,7 +734,7 @@ class Slice:
         moved = np.linalg.solve(ladder.matrix(frequency), current)
         return {name: moved[index] for name, index in ladder.nodes.items() if name in feeds}
 
-    def _bandwidth(self, output, fold, x, volts, pairs, index, z, slope, parasitics):
+    def _bandwidth(self, output, fold, x, volts, pairs, index, z, slope, parasitics, taps=True):
         chosen = self.design
         parasitics = parasitics or {}
         drains = self.drain_conductance(volts, pairs, self.solve(x)[2])
@@ -699,9 +744,9 @@ class Slice:
         found = {}
 
         def zdiff(out, frequency):
-            zf = net.impedance(frequency)
             p, n = net.nodes[f"{out}p"], net.nodes[f"{out}n"]
-            return zf[p, p] - zf[p, n] - zf[n, p] + zf[n, n]
+            zf = net.columns(frequency, (p, n))
+            return zf[p, 0] - zf[p, 1] - zf[n, 0] + zf[n, 1]
 
         for out in "aib":
             resistance = zdiff(out, 1e4).real / 2
@@ -714,12 +759,12 @@ class Slice:
 
         # the ladder: the crossing's taps, and every tap as VIN drives it
         ladder, feeds = self.ladder_network(pairs, z, index, volts, parasitics)
-        for folder in "ab":
+        for folder in "ab" if taps else "":
             tap = (chosen.taps_a if folder == "a" else chosen.taps_b)[fold - 1]
             name = circuit.tap_net(tap).lower()
             node = ladder.nodes[name]
-            resistance = ladder.impedance(1e4)[node, node].real
-            pole = _corner_frequency(lambda f_, node=node: abs(ladder.impedance(f_)[node, node]),
+            resistance = ladder.columns(1e4, (node,))[node, 0].real
+            pole = _corner_frequency(lambda f_, node=node: abs(ladder.columns(f_, (node,))[node, 0]),
                                      low=1e4)
             moved = self.tap_voltages(ladder, feeds, FREQUENCY)[name]
             found[f"r_tap{tap}_kohm"] = resistance / 1e3
@@ -731,9 +776,9 @@ class Slice:
         # the crossing's output: every pair's signal current, its reference tap moved by the
         # ladder network, into the node network with its capacitance
         def response(frequency):
-            zf = net.impedance(frequency)
             p, n = net.nodes[f"{output}p"], net.nodes[f"{output}n"]
-            sense = zf[p] - zf[n]
+            zf = net.columns(frequency, (p, n))
+            sense = zf[:, 0] - zf[:, 1]
             moved = self.tap_voltages(ladder, feeds, frequency)
             total = 0.0
             for folder in "ab":
@@ -844,10 +889,9 @@ def group_of(name, fold):
 def _corner_frequency(response, low=1e3, high=1e10):
     """Frequency (Hz) where a falling response is 3 dB below its value at low."""
     target = response(low) / math.sqrt(2)
-    grid = np.logspace(math.log10(low), math.log10(high), 400)
-    values = [response(x) for x in grid]
+    grid = np.logspace(math.log10(low), math.log10(high), 145)  # 24 a decade
     for k in range(1, len(grid)):
-        if values[k] <= target:
+        if response(grid[k]) <= target:
             return brentq(lambda x: response(x) - target, grid[k - 1], grid[k], xtol=1.0)
     raise BudgetError("the response does not fall by 3 dB below 10 GHz")
 

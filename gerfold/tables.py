@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 import os
@@ -88,7 +89,7 @@ def _steps(start, stop, step):
 
 GRIDS = {
     "full": Grid("full", _steps(0, 1.8, 0.025), (0.0, 0.01, 0.025) + _steps(0.05, 1.5, 0.05),
-                 (0.0, 0.2, 0.4, 0.6, 0.8, 1.0),
+                 (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2),
                  {name: device.lengths for name, device in DEVICES.items()}),
     "coarse": Grid("coarse", _steps(0, 1.5, 0.05), (0.0, 0.1, 0.25, 0.5, 1.0, 1.5), (0.0, 0.2, 0.4),
                    {"sky130_fd_pr__nfet_01v8_lvt": (0.35, 1.0, 2.0, 8.0),
@@ -531,8 +532,9 @@ def _bracket(axis, value, label, shown=None):
     span = max(abs(high - low), 1e-30)
     if not math.isfinite(value) or value < low - 1e-9 * span or value > high + 1e-9 * span:
         shown = axis if shown is None else shown
+        label = label() if callable(label) else label
         raise TableError(f"{label} is outside the table ({shown[0]:g} to {shown[-1]:g})")
-    index = int(np.searchsorted(axis, value))
+    index = bisect.bisect_left(axis, value)
     for near in (index - 1, index):
         if 0 <= near < len(axis) and abs(axis[near] - value) <= 1e-9 * span:
             return [(near, 1.0)]
@@ -553,7 +555,28 @@ class MosTable:
         self.vds = arrays["vds"]
         self.vsb = arrays["vsb"]
         self.l = arrays["l"]
+        # plain lists bisect faster than arrays in the single-point lookup
+        self._axes = {}
+        for name, axis in (("vgs", self.vgs), ("vds", self.vds), ("vsb", self.vsb),
+                           ("log_l", np.log(self.l))):
+            self._axes[name] = (axis.tolist(), 1e-9 * max(abs(float(axis[-1] - axis[0])), 1e-30))
         self.data = {quantity: arrays[quantity] for quantity in QUANTITIES}
+
+    def _near(self, name, value, label, shown=None):
+        """_bracket on one of the table's axes, with the common case taken first."""
+        axis, tolerance = self._axes[name]
+        index = bisect.bisect_left(axis, value)
+        if 0 < index < len(axis):
+            below, above = axis[index - 1], axis[index]
+            if above - value <= tolerance:
+                return ((index, 1.0),)
+            if value - below <= tolerance:
+                return ((index - 1, 1.0),)
+            weight = (value - below) / (above - below)
+            return ((index - 1, 1.0 - weight), (index, weight))
+        shown = value if shown is None else shown
+        return _bracket(axis, value, lambda: self._label(label, shown),
+                        self.l if name == "log_l" else None)
 
     def _label(self, name, value):
         return f"{name} = {value:g}" + (" um" if name == "L" else " V") + \
@@ -578,14 +601,33 @@ class MosTable:
         return array
 
     def at(self, quantity, vgs, vds, vsb, l):
-        curve = self._curve(quantity, vds, vsb, l)
-        value = float(_reduce(curve, 0, _bracket(self.vgs, vgs, self._label("VGS", vgs))))
-        if quantity == "id_w":
+        """The quantity at one bias, interpolated as _curve does, from the 16 grid points round it."""
+        if quantity not in self.data:
+            raise TableError(f"no quantity {quantity} (the quantities are {', '.join(QUANTITIES)})")
+        array = self.data[quantity]
+        by_vds = self._near("vds", vds, "VDS")
+        by_vsb = self._near("vsb", vsb, "VSB")
+        if not l > 0:
+            raise TableError(f"L = {l} um is not a positive length for {self.model}")
+        by_l = self._near("log_l", math.log(l), "L", l)
+        by_vgs = self._near("vgs", vgs, "VGS")
+        logarithmic = quantity == "id_w"
+        value = 0.0
+        for i, wi in by_vgs:
+            for k, wk in by_vsb:
+                for m, wm in by_l:
+                    point = 0.0
+                    for j, wj in by_vds:
+                        point += wj * array[i, j, k, m]
+                    if logarithmic:
+                        point = math.log(point) if point > 0 else -math.inf
+                    value += wi * wk * wm * point
+        if logarithmic:
             value = math.exp(value)
         if math.isnan(value):
             raise TableError(f"{quantity} of {self.model} at {self.corner} is not defined at "
                              f"VDS = {vds:g} V (the ratios are not held at VDS = 0)")
-        return value
+        return float(value)
 
     def vgs_for(self, id_w, vds, vsb, l):
         if not id_w > 0:

@@ -369,7 +369,8 @@ def folder_block(layout, chosen, devices):
                 tail_end + 125, y + implant.top)
 
         half = row.strip_half
-        source_y, drain_y = y - half + 700, [y + (half - 700) // 3, y - (half - 700) // 3]
+        third = (half - 700) // 3 // 5 * 5  # tracks stay on the 5 nm grid for any finger width
+        source_y, drain_y = y - half + 700, [y + third, y - third]
         supply_y = y + half - 700
 
         # gates: VIN on the top pads, the reference on the bottom ones
@@ -394,7 +395,7 @@ def folder_block(layout, chosen, devices):
                 _pin(cell, layout, pins, net, 300, drain_y[device])
             _track(cell, layout, drain_y[device], left, row.strips[-1] + 160)
         if k == vin_row:
-            vin_y = y + 2 * ((half - 700) // 3)
+            vin_y = y + 2 * third
             add_via(cell, layout, bus_x[vin], vin_y)
             add_box(cell, layout, MET2, 0, vin_y - 160, bus_x[vin], vin_y + 160)
             _pin(cell, layout, pins, vin, 300, vin_y)
@@ -416,7 +417,7 @@ def folder_block(layout, chosen, devices):
         _track(cell, layout, supply_y, dummies[0].strips[0] - 160, ring_right - BAND // 2 + 160)
 
     # VERTICAL BUSES
-    lowest = centres[0] - (half - 700) // 3 - 160
+    lowest = centres[0] - third - 160
     for net, upper in ((vin, top_straps[vin] + 115), (outp, high_via + 160),
                        (outn, high_via + 160)):
         add_box(cell, layout, MET1, bus_x[net] - BUS // 2, lowest, bus_x[net] + BUS // 2, upper)
@@ -467,7 +468,7 @@ def folder_block(layout, chosen, devices):
     # the output nearer the pairs' buses takes the lower track, so the risers never cross
     # MBN takes the end fingers, which evens out the drain strips of OUTP and OUTN
     devices_abba = [schematic["MBN"], schematic["MBP"]]
-    half = bleed_row.strip_half
+    half = bleed_row.strip_half // 10 * 10  # its quarters stay on the 5 nm grid
     order = sorted(range(2), key=lambda d: -bus_x[devices_abba[d].pins["D"]])
     for slot, device in enumerate(order):
         net = devices_abba[device].pins["D"]

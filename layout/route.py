@@ -210,18 +210,38 @@ class Grid:
 
     def draw(self, cell, layout):
         layers = [layout.layer(*MET3), layout.layer(*MET4)]
+        shapes = {}
+
+        def add(net, layer, box):
+            shapes.setdefault((net, layer), db.Region()).insert(box)
+
         for net, pad, cut in self.pads:
-            cell.shapes(layers[0]).insert(pad)
+            add(net, 0, pad)
             cell.shapes(layout.layer(*VIA2)).insert(cut)
         for net, nodes in self.nodes.items():
             for layer, c, r in nodes:
-                cell.shapes(layers[layer]).insert(self.node_box(c, r))
+                add(net, layer, self.node_box(c, r))
             for (la, ca, ra), (lb, cb, rb) in self.edges[net]:
                 if la != lb:
                     cell.shapes(layout.layer(*VIA3)).insert(_square(*self.point(ca, ra), CUT // 2))
                 else:
-                    box = self.node_box(ca, ra) + self.node_box(cb, rb)
-                    cell.shapes(layers[la]).insert(box)
+                    add(net, la, self.node_box(ca, ra) + self.node_box(cb, rb))
+        # A pad that meets a wire of its own net corner to corner leaves a neck narrower than
+        # the metal's width beside a notch. Filling each notch and neck of a net with the box
+        # between its facing edges makes the metal solid; no other net fits in such a gap.
+        for (net, layer), region in shapes.items():
+            region = region.merged()
+            for _ in range(4):
+                gaps = list(region.notch_check(WIDTH).each()) + list(region.width_check(WIDTH).each())
+                if not gaps:
+                    break
+                for pair in gaps:
+                    # a check's edges are projections, whose ends can fall off the grid
+                    box = pair.bbox()
+                    region.insert(db.Box(box.left // GRID * GRID, box.bottom // GRID * GRID,
+                                         -(-box.right // GRID) * GRID, -(-box.top // GRID) * GRID))
+                region = region.merged()
+            cell.shapes(layers[layer]).insert(region)
         for layer in layers:
             region = db.Region(cell.shapes(layer))
             cell.shapes(layer).clear()

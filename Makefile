@@ -3,7 +3,7 @@ DESIGN ?= designs/fold_slice.toml
 BUILD ?= build
 CONFIG ?= signoff/fold_slice.toml
 
-.PHONY: all emit layout check-layout extract signoff tables test clean
+.PHONY: all emit layout check-layout extract signoff tables size test clean
 
 all: emit layout
 
@@ -28,7 +28,11 @@ signoff: emit layout extract
 tables:
 	$(PYTHON) -m gerfold tables --out $(BUILD)/tables
 
-test:
+# The committed design file is this target's output; it names the rows it misses
+size:
+	$(PYTHON) -m gerfold size --compromise
+
+test: tables
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -45,6 +45,10 @@ that the patch names.
      - pair_dummy_untied.patch
      - ``make check-layout``
      - caught
+   * - inl_offset_minimum
+     - inl_offset_minimum.patch
+     - the INL tests of the budget and the sizer
+     - see below
 
 The status column is that of the timed CI run of commit 1b69099.
 
@@ -149,3 +153,17 @@ The figures at tt come from ``signoff sim signoff/fold_slice.toml crossing --cor
 --samples 0`` in copies of the project at commit 3deb61a with each matched patch applied and
 ``make emit layout extract`` run, and the clean figures from the whole ``signoff run`` of that
 commit.
+
+
+Offset terms added as their minimum
+-----------------------------------
+
+The INL sum of the sizer (doc/sizer.rst) takes each term as the largest over the crossings and
+corners. The patch makes ``budget.inl`` take the folder and comparator offsets as their least
+instead, which shrinks the sum and would let the sizer pass a sizing over half an LSB. The entry
+runs the INL tests of the budget and the sizer, which give the terms unequal and in both
+orders, and expects pytest's failure line for ``test_inl_sum_by_hand``. The prediction check
+(``gerfold check``) that the plan names for this fault is not built, so the entry holds the
+fault through those tests alone. tests/test_faults.py runs the same command on a patched copy
+and on the clean tree.
+

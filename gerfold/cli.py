@@ -6,7 +6,7 @@ import shutil
 import sys
 import tempfile
 
-from gerfold import benches, budget, circuit, decompose, design, orient, tables, xschem
+from gerfold import benches, budget, circuit, decompose, design, orient, sizer, tables, xschem
 
 
 def _stage(chosen, cells, staging):
@@ -123,10 +123,18 @@ def main(argv=None):
     p.add_argument("--against", help="decomposition JSON file to hold the budget to")
     p.add_argument("--rst", help="write the agreement as a reStructuredText table")
     p.set_defaults(run=budget.command, argv=list(argv if argv is not None else sys.argv[1:]))
+    p = sub.add_parser("size", help="size the slice for a specification, over the budget")
+    p.add_argument("spec", nargs="?", default="specs/fold_slice.toml")
+    p.add_argument("--tables", default="build/tables")
+    p.add_argument("-o", "--out", default="designs/fold_slice.toml")
+    p.add_argument("-j", "--jobs", type=int, default=2, help="processes for the search and the full model")
+    p.add_argument("--compromise", action="store_true",
+                   help="write the best sizing even when rows are missed, naming them")
+    p.set_defaults(run=sizer.command, argv=list(argv if argv is not None else sys.argv[1:]))
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (design.DesignError, orient.OrientError, decompose.DecomposeError,
-            budget.BudgetError) as error:
+            budget.BudgetError, sizer.SizerError) as error:
         print(f"gerfold: {error}", file=sys.stderr)
         return 1

@@ -19,7 +19,7 @@ sys.path.insert(0, str(CASES))
 import area_record  # noqa: E402
 from layout import build  # noqa: E402
 
-SLICE = ROOT / "designs" / "fold_slice.toml"
+SLICE = ROOT / "tests" / "cases" / "first_slice.toml"
 
 
 @pytest.fixture(scope="module")
@@ -35,6 +35,7 @@ def _with(chosen, field, **changes):
 
 RECORDS = [
     ("area_fold_slice.json", 0.01, 0.02),
+    ("area_first_slice.json", 0.01, 0.02),
     ("area_devices.json", 0.03, 0.05),
     ("area_tall_tails.json", 0.03, 0.05),
     ("area_resistors.json", 0.03, 0.05),

@@ -8,7 +8,7 @@ import pytest
 
 from gerfold import benches, design
 
-DESIGN = "designs/fold_slice.toml"
+DESIGN = "tests/cases/first_slice.toml"
 LIMITS = "signoff/fold_slice.limits.toml"
 
 

@@ -6,7 +6,7 @@ from gerfold import budget, design, mismatch
 from gerfold.tables import TableError
 from synthetic_tables import Tables
 
-DESIGN = "designs/fold_slice.toml"
+DESIGN = "tests/cases/first_slice.toml"
 EXTRACTED = "tests/cases/budget_extracted.spice"
 
 

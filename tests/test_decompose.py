@@ -12,7 +12,8 @@ from gerfold.cli import main
 CASES = Path(__file__).parent / "cases"
 STAND_IN = str(CASES / "decompose_stand_in.spice")
 FLAT = str(CASES / "decompose_stand_in_flat.spice")
-DESIGN = "designs/fold_slice.toml"
+DESIGN = "tests/cases/first_slice.toml"
+BUILT = "designs/fold_slice.toml"
 SCHEMATIC = "build/netlist/fold_slice.spice"
 EXTRACTED = "build/extracted/fold_slice_oriented.spice"
 
@@ -25,6 +26,12 @@ W, L = 10.0, 2.0         # um, each pair device
 @pytest.fixture(scope="module")
 def chosen():
     return design.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def built():
+    """The design that make emit and make extract built the netlists from."""
+    return design.load(BUILT)
 
 
 def stand_in_group(name, fold):
@@ -115,26 +122,26 @@ def test_missed_crossing_is_taken_at_its_ideal_input(chosen, tmp_path):
 
 
 # MAPPING
-def test_slice_netlists_give_the_same_devices_and_strings(chosen):
-    schematic = decompose.prepare(SCHEMATIC, SCHEMATIC, chosen)
-    extracted = decompose.prepare(EXTRACTED, SCHEMATIC, chosen)
+def test_slice_netlists_give_the_same_devices_and_strings(built):
+    schematic = decompose.prepare(SCHEMATIC, SCHEMATIC, built)
+    extracted = decompose.prepare(EXTRACTED, SCHEMATIC, built)
     assert list(extracted.devices) == list(schematic.devices)
     assert len(schematic.devices) == 37
     for name, device in schematic.devices.items():
         assert extracted.devices[name].width == pytest.approx(device.width), name
     assert extracted.devices["XFA/MI2"].gate == "vin"
-    assert len(extracted.devices["XFA/MI2"].fingers) == 10
+    assert len(extracted.devices["XFA/MI2"].fingers) == built.pair.nf
     assert extracted.dummies > 0 and schematic.dummies == 0
 
     counts = {name: len(s.units) for name, s in schematic.strings.items()}
     assert counts == {name: len(s.units) for name, s in extracted.strings.items()}
-    assert counts["R(outa_p,vdd)"] == 12
-    assert counts["R(outa_n,outb_p)"] == 48
+    assert counts["R(outa_p,vdd)"] == built.load_units
+    assert counts["R(outa_n,outb_p)"] == 2 * built.interpolator_units
     assert counts["R(t0,t1)"] == 2
 
 
-def test_every_slice_device_has_a_group(chosen):
-    prepared = decompose.prepare(SCHEMATIC, SCHEMATIC, chosen)
+def test_every_slice_device_has_a_group(built):
+    prepared = decompose.prepare(SCHEMATIC, SCHEMATIC, built)
     for name in list(prepared.devices) + list(prepared.strings):
         assert decompose.slice_group(name, 2) in decompose.GROUPS, name
 
@@ -270,7 +277,8 @@ def _crossing_of(chosen, head, label):
     return float(found.group(1))
 
 
-def test_one_sigma_steps_against_a_resweep(chosen):
+def test_one_sigma_steps_against_a_resweep(built):
+    chosen = built
     # a tail's threshold as a gate step, and a ladder string made longer through the kit's own
     # resistor model, each re-swept and set against the decomposition's linear shift
     results, prepared = decompose.run(chosen, SCHEMATIC, SCHEMATIC, ["tt"], [0], 1, crossings=["a2"])
@@ -296,7 +304,8 @@ def test_one_sigma_steps_against_a_resweep(chosen):
         / math.sqrt(len(string.units)) * (head_r + body_r)
     longer = chosen.unit_l + step * (chosen.unit_l + 0.247) / body_r
     names = {unit.deck_name for unit in string.units}
-    lines = [re.sub(r"\bl=4\.2\b", f"l={longer:.6f}", line)
+    drawn = re.escape(f"l={chosen.unit_l:g}")
+    lines = [re.sub(rf"\b{drawn}\b", f"l={longer:.6f}", line)
              if line.split() and line.split()[0].lower() in names else line
              for line in head.splitlines()]
     moved = _crossing_of(chosen, "\n".join(lines) + "\n", "longer string")

@@ -6,7 +6,7 @@ import pytest
 
 from gerfold import circuit, cli, design, xschem
 
-DESIGN = "designs/fold_slice.toml"
+DESIGN = "tests/cases/first_slice.toml"
 CELLS = ["ladder", "folder", "interpolator", "bias", "fold_slice"]
 
 with open(DESIGN) as handle:

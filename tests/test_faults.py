@@ -49,7 +49,7 @@ def test_every_entry_names_a_patch_and_every_patch_is_used():
     assert named, "signoff/fold_slice.toml lists no [[fault]]"
     assert named == {str(path.relative_to(ROOT)) for path in PATCHES}
     for entry in ENTRIES:
-        assert entry.get("build"), f"{entry['name']} has no build"
+        assert entry.get("build") or entry.get("command"), f"{entry['name']} has no build"
         assert entry.get("fails") or (entry.get("command") and entry.get("says")), \
             f"{entry['name']} names no check, nor a command and its message"
 
@@ -102,3 +102,17 @@ def test_matched_interpolator_fault_opens_rbp12_only(tmp_path):
                                    "pair_dummy_untied.patch"])
 def test_layout_faults_leave_the_schematic_alone(tmp_path, patch):
     assert changes(tmp_path, patch)[2] == set()
+
+
+def test_inl_fault_fails_the_inl_tests_with_its_message(tmp_path):
+    entry = next(entry for entry in ENTRIES if entry["name"] == "inl_offset_minimum")
+    tree = patched(tmp_path, ROOT / entry["patch"])
+    for folder in ("tests", "specs", "signoff"):
+        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(entry["command"].split(), cwd=tree, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode != 0
+    assert entry["says"] in result.stdout
+    clean = subprocess.run(entry["command"].split(), cwd=ROOT, capture_output=True, text=True,
+                           timeout=300)
+    assert clean.returncode == 0, clean.stdout

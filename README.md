@@ -2,7 +2,7 @@
 
 gerfold sizes the fine front end of a 6-bit folding and interpolating ADC on the SKY130 process and proves each sizing on a laid-out block. The block is fold_slice: two 4-times folders of cross-coupled nfet_01v8_lvt pairs with res_high_po loads, the reference ladder with its extension below REFLO, a ring-closed resistive interpolator that gives a third output between the two folders, and a bias mirror, at a 1.5 V supply. The architecture follows Design of a CMOS 6-bit Folding and Interpolating Analog to Digital Converter (Chapters 1 and 2).
 
-From a design file (designs/fold_slice.toml) gerfold writes xschem schematics and symbols of every cell and of two testbenches into build/xschem/, netlists them with xschem in batch mode (build/netlist/fold_slice.spice is the LVS schematic) and writes the ngspice decks that signoff runs. The layout is built from Magic's sky130 device generators, placed and wired in klayout.db. The first design file holds sizes chosen by hand. The gm/ID tables and the budget equations of the sizer are built (doc/budget.rst), its search is not. signoff/pending lists every open part.
+From a design file (designs/fold_slice.toml) gerfold writes xschem schematics and symbols of every cell and of two testbenches into build/xschem/, netlists them with xschem in batch mode (build/netlist/fold_slice.spice is the LVS schematic) and writes the ngspice decks that signoff runs. The layout is built from Magic's sky130 device generators, placed and wired in klayout.db. `gerfold size` writes that design file from the converter's specification (specs/fold_slice.toml): it searches the sizes over the budget equations and the gm/ID tables, holds the rows that the first slice met, and names the rows it misses (doc/sizer.rst). The first slice's hand sizes are kept in tests/cases/first_slice.toml. signoff/pending lists every open part.
 
 `make extract` runs `signoff extract` and then `python3 -m gerfold orient`, which turns every MOS finger of Magic's netlist to the drain and source of the schematic. signoff/fold_slice.toml names that netlist as the extracted one, so signoff checks it against the schematic and simulates every row on it. doc/benches.rst gives the reason, a fivefold slower dc sweep with half of the fingers reversed.
 
@@ -29,19 +29,21 @@ The kit must be under $PDK_ROOT (sky130A).
 
 ## Set-up on a fresh machine
 
-Build the default design and run the sign-off, leaving the GDS, netlists, benches and the signoff report (build/signoff/fold_slice/report.json) in build/:
+Size the slice from the default specification, build it and run the sign-off, leaving the tables, GDS, netlists, benches and the signoff report (build/signoff/fold_slice/report.json) in build/:
 
-    python3 -m pip install -e '.[test]' && make signoff
+    python3 -m pip install -e '.[test]' && make tables size signoff
 
-Run the tests:
+Run the tests, which need the tables:
 
-    python3 -m pip install -e '.[test]' && python3 -m pytest -q
+    python3 -m pip install -e '.[test]' && make tables && python3 -m pytest -q
 
-The whole CI job, including the installs, is `bash .ci/run`. It also runs `make check-layout`.
+The whole CI job, including the installs, is `bash .ci/run`. It also runs `make check-layout`, and it fails when designs/fold_slice.toml differs from what `gerfold size --compromise` writes.
 
 ## Budget and characterisation
 
 `make tables` sweeps nfet_01v8_lvt, nfet_01v8 and pfet_01v8 with ngspice at the five locked corners and at sf and fs, and writes their gm/ID tables (build/tables/<model>__<corner>.npz, one per device and corner), the res_high_po units (build/tables/resistors.json) and a manifest of the kit files and the grid, about 100 MB in all. The tables are not committed. At 8930745 it took 15 s on 8 cores and 39 s on two (`taskset -c 6,7 make tables`).
+
+`make size` runs `python3 -m gerfold size --compromise`, which sizes the slice from specs/fold_slice.toml over those tables and writes designs/fold_slice.toml with every row's predicted figure and margin, the INL sum and the rows it misses. Without `--compromise` it writes nothing and exits with 1 when a row or the INL sum is missed. doc/sizer.rst describes the search and gives the sized slice's figures beside signoff's.
 
 `python3 -m gerfold budget` evaluates the budget equations of the slice from those tables at the chosen corners, slice positions and crossings, loading the output nodes with the wiring and drain diffusions of the last extracted netlist when there is one. With `--against` it holds every term to a decomposition run and prints the misses. `python3 -m gerfold decompose` is that decomposition: it takes each crossing apart by device on the schematic or extracted netlist, with ngspice. doc/budget.rst gives both, with the recorded agreement. CI runs the decomposition on the emitted schematic at tt.
 
@@ -49,8 +51,9 @@ The whole CI job, including the installs, is `bash .ci/run`. It also runs `make 
 
 | path | contents |
 |---|---|
-| designs/ | design files (every device size and value) |
-| gerfold/ | the package: design file reader, cell descriptions, xschem writer, testbenches, gm/ID tables, budget, area model, decomposition |
+| specs/ | the converter's specification, the sizer's input |
+| designs/ | design files (every device size and value), written by the sizer |
+| gerfold/ | the package: specification and design file readers, sizer, cell descriptions, xschem writer, testbenches, gm/ID tables, budget, area model, decomposition |
 | layout/ | Magic device scripts and the klayout.db placement and wiring |
 | signoff/ | the locked specification, the signoff configuration and the list of open items |
 | tests/ | unit tests; tests/faults/ holds the patches of the planted faults (doc/faults.rst) |

@@ -31,8 +31,9 @@ of the sweep's common sources above 1.0 V.
 A lookup interpolates from the 16 grid points round the bias, in the same order as the curve
 over VGS (linear in VDS, then log ID for VSB, L and VGS), and agrees with it to 1e-14. The
 budget's pair sources and crossings start from the last solution, and its network solves
-take only the columns they need. At tt, slice position 0, the twelve crossings took 47 s before
-these changes and 4 s after, with the same terms to 5e-5.
+take only the columns they need. ``python3 -m gerfold budget --corners tt --slice-pos 0`` on
+the first slice's sizes took 47 s before these changes and 4 s after (at 40f6ed0), with every
+term the same to 5e-5 of its value.
 
 The model
 ---------

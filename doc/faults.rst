@@ -48,9 +48,9 @@ that the patch names.
    * - inl_offset_minimum
      - inl_offset_minimum.patch
      - the INL tests of the budget and the sizer
-     - see below
+     - caught
 
-The status column is that of the timed CI run of commit 1b69099.
+The status column is that of the signoff run of the sized slice at 3437b32.
 
 Layout faults and extraction
 ----------------------------

@@ -93,3 +93,45 @@ exited 0 after 2799 s (46.6 minutes), with ``SIGNOFF OPEN`` as the last line of 
 
 The decomposition and the new tests add under 1.5 minutes. The limit of 60 minutes holds with
 about 13 minutes to spare.
+
+Run with the sizer
+------------------
+
+We timed the same command on a clean clone of commit 94690a0, which adds ``make tables``, the
+sizer's run with the check that it writes the committed design file, the sizer's and the
+specification's tests, and the sized slice in place of the first one (``taskset -c 6,7``). It
+exited 0 with ``SIGNOFF OPEN`` as the last line of ``signoff run``, but after 5255 s (87.6
+minutes), past the limit of 60 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - pip install, ``make tables``
+     - 47
+   * - ``gerfold size --compromise`` and the check against the committed file
+     - 49
+   * - ``make emit layout extract``
+     - 17
+   * - ``make check-layout`` and tests (322)
+     - 164
+   * - ``gerfold decompose`` at tt, both slice positions
+     - 59
+   * - signoff lock, drc, lvs, pex (as each reports)
+     - 29
+   * - signoff spec (420 runs)
+     - 4363
+   * - signoff faults (eight entries)
+     - 547
+
+The steps that the sizer adds take about 4.5 minutes. The specification rows took 4363 s
+against 2430 s in the run of 496f1e2. Each crossing run took about 20 s on the two cores,
+where the same deck took 5 to 8 s alone on an idle core of the same machine. Most of that
+difference is signoff's ``.spiceinit``, whose ``set ngbehavior=hsa`` makes one sized-slice run
+take 17.3 s against 5.3 s without it, on one idle core. With it, the first slice's extracted
+netlist takes 14.8 s in the same deck, so the sized slice costs about 17 % more a run. The
+first slice's runs took 6 to 14 s in the run of 1b69099, so the machine was slower in this run
+as well. From the run of 496f1e2, the added steps and the dearer runs would give about 57
+minutes. We could not show the limit held on this machine, and it is listed in signoff/pending
+(gerfold:ci_time).

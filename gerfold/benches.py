@@ -46,7 +46,7 @@ def _volts(value):
     return f"{value:.6g}"
 
 
-def _circuit(chosen, ac=False, shifted=True):
+def _circuit(chosen, ac=False, shifted=True, seeded=False):
     """Sources, loads and the cell; every reference follows slice_pos, which signoff sets."""
     shift = f"{{slice_pos*{_volts(chosen.tap_step)}}}" if shifted else "0"
     refhi = chosen.reflo + chosen.width
@@ -65,10 +65,38 @@ def _circuit(chosen, ac=False, shifted=True):
         for pin in pins:
             lines.append(f"CL{pin} {pin} VSS {LOAD}")
 
-    # Offsets are read to a few microvolts on outputs near 1 V, which the default reltol of
-    # 1e-3 does not hold between sweep points. KLU factors the extracted netlist's matrix
-    # about 1.6 times faster than SPARSE.
-    lines.append(".options klu reltol=1e-4")
+    # KLU factors the extracted netlist's matrix about 1.6 times faster than SPARSE.
+    if not seeded:
+        lines.append(".options klu reltol=1e-4")
+        return lines
+
+    # signoff's HSPICE mode solves every dc sweep point from a cold start, and without a
+    # starting guess most points above about 1.28 V fall back to gmin stepping. The node sets
+    # hold each output at its common mode, which the seed lines solve at the run's own corner
+    # and sample from a first guess at the supply, where the loads pull them. A cold start
+    # then lands anywhere inside reltol, tens of microvolts on a crossing at 1e-4, so the
+    # seeded decks converge to 1e-6.
+    params = " ".join(f"{_seed(pin)}={_volts(chosen.vdd)}" for pin in SEEDED)
+    sets = " ".join(f"v({pin})={{{_seed(pin)}}}" for pin in SEEDED)
+    lines += [f".param {params}", f".nodeset {sets}", ".options klu reltol=1e-6"]
+    return lines
+
+
+SEEDED = [pin for pins in OUTPUTS.values() for pin in pins]
+
+
+def _seed(pin):
+    return f"seed_{pin.lower()}"
+
+
+def _seeding():
+    """Control lines that solve the operating point and give each output pair's common mode
+    back to the node sets before the sweep."""
+    lines = ["op"]
+    for p, n in OUTPUTS.values():
+        lines.append(f"let common = (v({p}) + v({n})) / 2")
+        lines += [f"alterparam {_seed(pin)} = $&common" for pin in (p, n)]
+    lines.append("reset")
     return lines
 
 
@@ -104,9 +132,10 @@ def _search(chosen, names=None):
 def crossing(chosen):
     start, stop = sweep(chosen)
     lines = [f"{chosen.cell} crossing bench"]
-    lines += _circuit(chosen)
-    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4",
-              f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}"]
+    lines += _circuit(chosen, seeded=True)
+    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4"]
+    lines += _seeding()
+    lines.append(f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}")
     lines += _search(chosen)
     lines.append("")
     for name, output, _ in crossings(chosen):
@@ -130,9 +159,10 @@ def crossing(chosen):
 def bandwidth(chosen):
     start, stop = sweep(chosen)
     lines = [f"{chosen.cell} bandwidth bench"]
-    lines += _circuit(chosen, ac=True)
-    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4",
-              f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}"]
+    lines += _circuit(chosen, ac=True, seeded=True)
+    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4"]
+    lines += _seeding()
+    lines.append(f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}")
     lines += _search(chosen)
     for name, output, _ in crossings(chosen):
         p, n = OUTPUTS[output]

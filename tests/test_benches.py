@@ -74,6 +74,40 @@ def test_write_gives_three_decks(chosen, tmp_path):
     assert sorted(p.rsplit("/", 1)[1] for p in paths) == ["bandwidth.sp", "crossing.sp", "ladder.sp"]
 
 
+# STARTING GUESS OF THE SWEEPS
+@pytest.mark.parametrize("make", [benches.crossing, benches.bandwidth])
+def test_sweep_is_seeded_from_its_own_operating_point(chosen, make):
+    text = make(chosen)
+    pins = [pin for pair in benches.OUTPUTS.values() for pin in pair]
+    sets = dict(re.findall(r"v\((\w+)\)=\{(\w+)\}", re.search(r"^\.nodeset (.*)$", text, re.M).group(1)))
+    assert sorted(sets) == sorted(pins)
+    first = dict(re.findall(r"(\w+)=([\d.]+)", re.search(r"^\.param (seed.*)$", text, re.M).group(1)))
+    assert {float(first[sets[pin]]) for pin in pins} == {chosen.vdd}
+    assert re.search(r"^\.options klu reltol=1e-6$", text, re.M)
+
+    # op, every seed from its own pair's common mode, reset, then the sweep
+    control = text[text.index(".control"):].splitlines()
+    op, reset, sweep = control.index("op"), control.index("reset"), control.index(
+        next(line for line in control if line.startswith("dc VVIN")))
+    assert op < reset < sweep
+    given = {}
+    common = None
+    for line in control[op + 1:reset]:
+        if line.startswith("let common"):
+            common = tuple(sorted(re.findall(r"v\((\w+)\)", line)))
+        else:
+            given[re.match(r"alterparam (\w+) = \$&common$", line).group(1)] = common
+    for pair in benches.OUTPUTS.values():
+        for pin in pair:
+            assert given[sets[pin]] == tuple(sorted(pair))
+
+
+def test_ladder_is_not_seeded(chosen):
+    text = benches.ladder(chosen)
+    assert ".nodeset" not in text and "alterparam" not in text
+    assert re.search(r"^\.options klu reltol=1e-4$", text, re.M)
+
+
 # SEARCH ON A KNOWN TRANSFER
 # A behavioural stand-in for the slice: each output pair crosses once, at a chosen
 # input, with a tanh of known slope, so the bench's figures can be worked by hand.

@@ -11,10 +11,10 @@ emit:
 	$(PYTHON) -m gerfold emit $(DESIGN) --build $(BUILD)
 
 layout:
-	$(PYTHON) layout/build.py $(DESIGN) $(BUILD)/gds/fold_slice.gds
+	$(PYTHON) -m layout.build $(DESIGN) $(BUILD)/gds/fold_slice.gds
 
 check-layout:
-	$(PYTHON) layout/check.py $(BUILD)/gds/fold_slice.gds
+	$(PYTHON) -m layout.check $(BUILD)/gds/fold_slice.gds
 
 # Magic's extraction, with the MOS fingers turned to the schematic's drains for ngspice
 extract:

@@ -3,7 +3,6 @@
 import functools
 import math
 import os
-import sys
 from dataclasses import dataclass
 from types import SimpleNamespace
 
@@ -11,10 +10,7 @@ import numpy as np
 
 from gerfold import circuit
 from gerfold import design as designs
-
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-
-from layout import build, mos, resistors  # noqa: E402
+from layout import build, mos, resistors
 
 
 class AreaError(Exception):

@@ -1,15 +1,11 @@
 import argparse
 import os
-import sys
 import time
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-
-from gerfold import circuit, design  # noqa: E402
-from layout import route  # noqa: E402
+from gerfold import circuit, design
+from layout import route
 
 GAP = 2000         # between block bounding boxes
 RING_GAP = 1000    # from the blocks to the guard ring

@@ -8,11 +8,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-
-from layout.block import (DIFF, LI1, LICON, LVTN, MCON, MET1, MET2, MET3, MET4,  # noqa: E402
-                          NSDM, NWELL, POLY, PSDM, RPM, TAP, VIA1, VIA2, VIA3)
+from layout.block import (DIFF, LI1, LICON, LVTN, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL,
+                          POLY, PSDM, RPM, TAP, VIA1, VIA2, VIA3)
 
 LABELS = {metal: ((metal[0], 5), (metal[0], 16)) for metal in (LI1, MET1, MET2, MET3, MET4)}
 STACK = ((LICON, LI1), (LI1, MCON), (MCON, MET1), (MET1, VIA1), (VIA1, MET2), (MET2, VIA2),

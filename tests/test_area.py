@@ -3,21 +3,17 @@ import json
 import os
 import random
 import re
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from cases import area_record
 from gerfold import area, design
+from layout import build
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(CASES))
-
-import area_record  # noqa: E402
-from layout import build  # noqa: E402
 
 SLICE = ROOT / "tests" / "cases" / "first_slice.toml"
 

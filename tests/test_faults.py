@@ -16,7 +16,7 @@ with open(ROOT / "signoff" / "fold_slice.toml", "rb") as handle:
 
 
 def patched(tmp_path, patch):
-    """A copy of the package and layout scripts with the patch applied."""
+    """A copy of the packages and the design with the patch applied."""
     for folder in ("gerfold", "layout", "designs"):
         shutil.copytree(ROOT / folder, tmp_path / folder,
                         ignore=shutil.ignore_patterns("__pycache__"))
@@ -27,19 +27,26 @@ def patched(tmp_path, patch):
     return tmp_path
 
 
-def cells_of(tree):
-    """Device pins and parameters of every cell, as the patched package describes them."""
-    script = (
-        "import json, sys\n"
-        f"sys.path.insert(0, {str(tree)!r})\n"
-        "from gerfold import circuit, design\n"
-        "chosen = design.load('designs/fold_slice.toml')\n"
-        "print(json.dumps({c.name: {d.name: [d.pins, {k: v for k, v in d.params.items()}]\n"
-        "                           for d in c.devices} for c in circuit.cells(chosen)}))\n")
+def run_in(tree, script):
+    """Run a script from the tree's root, so that it imports the tree's own packages.
+
+    Python searches the current directory before the editable install, as for make's
+    python3 -m layout.build in a patched copy.
+    """
     result = subprocess.run([sys.executable, "-c", script], cwd=tree, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stderr
     return json.loads(result.stdout)
+
+
+def cells_of(tree):
+    """Device pins and parameters of every cell, as the patched package describes them."""
+    return run_in(tree, (
+        "import json\n"
+        "from gerfold import circuit, design\n"
+        "chosen = design.load('designs/fold_slice.toml')\n"
+        "print(json.dumps({c.name: {d.name: [d.pins, {k: v for k, v in d.params.items()}]\n"
+        "                           for d in c.devices} for c in circuit.cells(chosen)}))\n"))
 
 
 # ENTRIES AND PATCHES
@@ -63,6 +70,17 @@ def test_patch_says_it_is_a_test_bug(patch):
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
 def test_patch_applies_cleanly(tmp_path, patch):
     patched(tmp_path, patch)
+
+
+def test_patched_copy_imports_its_own_layout(tmp_path):
+    tree = patched(tmp_path, FAULTS / "pair_dummy_untied.patch")
+    files = run_in(tree, (
+        "import json\n"
+        "import gerfold.area, layout.build, layout.check, layout.mos\n"
+        "print(json.dumps([m.__file__ for m in (gerfold.area, layout.build, layout.check,\n"
+        "                                       layout.mos)]))\n"))
+    for name in files:
+        assert Path(name).resolve().is_relative_to(tree.resolve()), name
 
 
 # WHAT EACH PATCH CLAIMS

@@ -1,14 +1,8 @@
-import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from layout import check  # noqa: E402
-from layout.block import DIFF, LI1, LICON, LVTN, MCON, MET1, POLY, PSDM, TAP  # noqa: E402
+from layout import check
+from layout.block import DIFF, LI1, LICON, LVTN, MCON, MET1, POLY, PSDM, TAP
 
 MET1_LABEL = (68, 5)
 OUTER = db.Box(0, 0, 20000, 14000)

@@ -501,7 +501,7 @@ class Slice:
         d_ref = st.gm_ref * gate_ref - (st.gm_ref + st.gmb_ref + st.gds_ref) * vs
         return d_in, d_ref
 
-    def terms(self, output, fold, parasitics=None, taps=True):
+    def terms(self, output, fold, parasitics=None):
         """Every budget term of one crossing, keyed as the decomposition names them."""
         x = self.crossing(output, fold)
         volts, pairs, bleed, index, z = self.small_signal(x)
@@ -591,7 +591,7 @@ class Slice:
         terms["shifts"] = {name: value * 1000 for name, value in shifts.items()}
 
         # BANDWIDTH
-        terms.update(self._bandwidth(output, fold, x, volts, pairs, index, z, slope, parasitics, taps))
+        terms.update(self._bandwidth(output, fold, x, volts, pairs, index, z, slope, parasitics))
         terms["idd_ua"] = self.supply(x) * 1e6
         return terms
 
@@ -734,7 +734,7 @@ class Slice:
         moved = np.linalg.solve(ladder.matrix(frequency), current)
         return {name: moved[index] for name, index in ladder.nodes.items() if name in feeds}
 
-    def _bandwidth(self, output, fold, x, volts, pairs, index, z, slope, parasitics, taps=True):
+    def _bandwidth(self, output, fold, x, volts, pairs, index, z, slope, parasitics):
         chosen = self.design
         parasitics = parasitics or {}
         drains = self.drain_conductance(volts, pairs, self.solve(x)[2])
@@ -759,7 +759,7 @@ class Slice:
 
         # the ladder: the crossing's taps, and every tap as VIN drives it
         ladder, feeds = self.ladder_network(pairs, z, index, volts, parasitics)
-        for folder in "ab" if taps else "":
+        for folder in "ab":
             tap = (chosen.taps_a if folder == "a" else chosen.taps_b)[fold - 1]
             name = circuit.tap_net(tap).lower()
             node = ladder.nodes[name]

@@ -22,12 +22,27 @@ ERROR_MARGIN = 0.15        # mV inside the error rows that are hard constraints
 # the rows the slice has met, which every later sizing must hold
 HARD = ("error_a2", "error_i2", "error_b2", "error_a3", "error_i3", "error_b3", "supply_current",
         "area")
-SEED = 20261223
-GENERATIONS = 8
+
+# search
+SEED = 20261223            # the same sizing on every run, so that CI can diff the design file
+GENERATIONS = 8            # 432 candidates with POPULATION, to keep the run within its minute
 POPULATION = 4             # candidates per variable in each generation
-POLISH = 80                # quick evaluations in the coordinate steps after the search
-RERANK = 20                # leaders ranked again once the quick model is set at the best
-TRIES = 3                  # leaders run through the full model at most
+POLISH = 80                # quick evaluations stepped from the best sizing, within the minute
+RERANK = 20                # leaders scored again after the second calibration, each tried in full
+CAP = 1.1                  # a family stops pulling once it meets its target by 10 %
+FLOOR = 0.01               # a ratio below 1 % counts as 1 %, so one family cannot swamp the rest
+ROW_WEIGHT = 4             # a family short of its row's limit counts five times as much
+WEIGHTS = {
+    "slope": 1.0,
+    "sigma": 2.0,          # sigma enters the INL sum three times over
+    "bandwidth": 0.5,      # the taps hold it below its row; at full weight it cost sigma and slope
+    "tail": 0.5,
+    "top": 0.5,
+    "bleed": 0.5,
+    "ends": 1.0,           # the end folds' errors enter the INL sum whole
+}
+# a missed hard row costs more than the worst soft score, so it never wins
+PENALTY = 1 + sum(WEIGHTS.values()) * (ROW_WEIGHT * math.log(1 / FLOOR) + math.log(CAP / FLOOR))
 
 # the layout generator's limits (signoff/pending, gerfold:layout_generator)
 PAIR_FINGER = (3.0, 10.0)  # um
@@ -153,20 +168,6 @@ def check_layout_limits(chosen):
 
 
 # QUICK MODEL
-def _vgs_for(table, current_w, vds, vsb, l, start=0.5):
-    """VGS (V) at which the table carries current_w A/um, by secant on log ID."""
-    target = math.log(current_w)
-    low, high = 0.0, float(table.vgs[-1])
-    x0, x1 = start, start + 0.02
-    f0 = math.log(table.at("id_w", min(max(x0, low), high), vds, vsb, l)) - target
-    for _ in range(30):
-        f1 = math.log(table.at("id_w", min(max(x1, low), high), vds, vsb, l)) - target
-        if abs(f1) < 1e-6 or f1 == f0:
-            return min(max(x1, low), high)
-        x0, x1, f0 = x1, min(max(x1 - f1 * (x1 - x0) / (f1 - f0), low + 1e-3), high), f1
-    return x1
-
-
 class Quick:
     """Closed-form budget of one sizing at one corner, from the tables.
 
@@ -190,12 +191,12 @@ class Quick:
         tail_finger = chosen.tail.finger_w
 
         # bias
-        v_nb = _vgs_for(self.tail, IBIAS / tail_finger, 0.5, 0.0, chosen.tail.l)
-        v_nb = _vgs_for(self.tail, IBIAS / tail_finger, v_nb, 0.0, chosen.tail.l, v_nb)
+        v_nb = self.tail.vgs_for(IBIAS / tail_finger, 0.5, 0.0, chosen.tail.l, 0.5)
+        v_nb = self.tail.vgs_for(IBIAS / tail_finger, v_nb, 0.0, chosen.tail.l, v_nb)
         sink = self.tail.at("id_w", v_nb, 0.9, 0.0, chosen.tail.l) * tail_finger
         bleed_finger = chosen.bleed.finger_w
-        v_sg = _vgs_for(self.bleed, sink / bleed_finger, 0.6, 0.0, chosen.bleed.l)
-        v_sg = _vgs_for(self.bleed, sink / bleed_finger, v_sg, 0.0, chosen.bleed.l, v_sg)
+        v_sg = self.bleed.vgs_for(sink / bleed_finger, 0.6, 0.0, chosen.bleed.l, 0.5)
+        v_sg = self.bleed.vgs_for(sink / bleed_finger, v_sg, 0.0, chosen.bleed.l, v_sg)
 
         def tail(vds):
             return self.tail.at("id_w", v_nb, min(max(vds, 0.0), 1.5), 0.0,
@@ -215,8 +216,8 @@ class Quick:
                     current = tail(vs)
                     vout = vdd - max(2.5 * current - bleed(vdd - vout), 0.0) * r_load
                     vds = max(vout - vs, 0.01)
-                    vgs = _vgs_for(self.pair, current / 2 / chosen.pair.w, vds, max(vs, 0.0),
-                                   chosen.pair.l, vgs)
+                    vgs = self.pair.vgs_for(current / 2 / chosen.pair.w, vds, max(vs, 0.0),
+                                            chosen.pair.l, vgs)
                     vs = vin - vgs
                 bias = (vgs, max(vout - vs, 0.01), min(max(vs, 0.0), 1.0), chosen.pair.l)
                 g = self.pair.at("gm_id", *bias)
@@ -265,8 +266,8 @@ class Quick:
             for _ in range(2):
                 source = gate - vgs
                 steered = tail(source)
-                vgs = _vgs_for(self.pair, steered / chosen.pair.w, max(vout - source, 0.01),
-                               min(max(source, 0.0), 1.2), chosen.pair.l, vgs)
+                vgs = self.pair.vgs_for(steered / chosen.pair.w, max(vout - source, 0.01),
+                                        min(max(source, 0.0), 1.2), chosen.pair.l, vgs)
             node_in, node_ref = ("n", "p") if k % 2 else ("p", "n")
             on, off = (node_in, node_ref) if vin > vref else (node_ref, node_in)
             # the off device keeps a residual, which an end pair's missing neighbour leaves
@@ -354,25 +355,16 @@ def parasitics(chosen):
 # FULL MODEL
 def _full_one(job):
     chosen, folder, corner, position, crossings, supply = job
-    held = _worker_tables(folder)
+    held = tables.load(folder)
     model = budget.Slice(chosen, held, corner, position)
     extra = parasitics(chosen)
     found = {}
     for crossing in crossings:
-        terms = model.terms(crossing[0], int(crossing[1:]), extra, taps=False)
+        terms = model.terms(crossing[0], int(crossing[1:]), extra)
         found[crossing] = {key: value for key, value in terms.items() if key != "shifts"}
     if supply:
         found["supply_ua"] = model.supply_peak(points=9) * 1e6
     return corner.name, position, found
-
-
-_TABLES = {}
-
-
-def _worker_tables(folder):
-    if folder not in _TABLES:
-        _TABLES[folder] = tables.load(folder)
-    return _TABLES[folder]
 
 
 def full(chosen, folder, corner_list, positions=(0, 6), crossings=budget.CROSSINGS, supply=True,
@@ -509,18 +501,6 @@ def quick_figures(chosen, models, factors, chosen_spec):
 
 # SEARCH
 FAMILIES = ("slope", "sigma", "bandwidth", "tail", "top", "bleed", "ends")
-CAP = 1.1                  # a family stops pulling once it meets its target by 10 %
-FLOOR = 0.01               # ratios below it count as it
-# Sigma enters the INL sum three times over. Bandwidth weighs half: the undecoupled taps hold
-# it far below its row whatever the sizes, and at full weight the search gives up sigma and
-# slope for bandwidth that stays out of reach. The end folds' errors weigh half as well, since
-# most of them waits for the dummy-tail replica and the top correction.
-WEIGHTS = {"slope": 1.0, "sigma": 2.0, "bandwidth": 0.5, "tail": 0.5, "top": 0.5, "bleed": 0.5,
-           "ends": 1.0}
-
-
-ROW_WEIGHT = 4            # a family short of its row's limit counts five times as much
-PENALTY = 1 + sum(WEIGHTS.values()) * (ROW_WEIGHT * math.log(1 / FLOOR) + math.log(CAP / FLOOR))
 
 
 @dataclasses.dataclass
@@ -569,7 +549,7 @@ class Search:
             score = -sum(WEIGHTS[family] * (ROW_WEIGHT * math.log(min(max(rows[family], FLOOR), 1.0))
                                             + math.log(min(max(ratios[family], FLOOR), CAP)))
                          for family in FAMILIES)
-            # a missed hard row costs more than the worst soft score, so it never wins
+            # hard rows
             penalty = 0.0
             if "supply_current" in hard:
                 penalty += PENALTY + 100 * (figures.supply / self.limits["supply"] - 1 + SUPPLY_MARGIN)
@@ -817,7 +797,7 @@ class Result:
 
     @property
     def derived(self):
-        unit = _worker_tables(self.folder).resistor(UNIT_MODEL, "tt").unit(self.design.unit_l)
+        unit = tables.load(self.folder).resistor(UNIT_MODEL, "tt").unit(self.design.unit_l)
         return {"r_load": self.design.load_units * unit, "r_int": self.design.interpolator_units * unit}
 
     @property
@@ -852,7 +832,7 @@ def size(chosen_spec, folder, jobs=2, generations=GENERATIONS, population=POPULA
             raise SizerError(f"corner {corner.name} of {chosen_spec.limits_path} runs at "
                              f"{corner.vdd:g} V, not at the supply of {chosen_spec.path} "
                              f"({chosen_spec.supply:g} V)")
-    held = _worker_tables(folder)
+    held = tables.load(folder)
     for corner in corner_list:
         for model in ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
             held.mos(model, corner.name)
@@ -883,7 +863,7 @@ def size(chosen_spec, folder, jobs=2, generations=GENERATIONS, population=POPULA
     # the error rows that bind are held by the full model, best candidates first
     tries = []
     chosen = measured = None
-    for found in ranked[:TRIES]:
+    for found in ranked:
         trial = make_design(found.sizing, chosen_spec)
         try:
             values = full(trial, folder, corner_list, jobs=jobs)

@@ -629,9 +629,17 @@ class MosTable:
                              f"VDS = {vds:g} V (the ratios are not held at VDS = 0)")
         return float(value)
 
-    def vgs_for(self, id_w, vds, vsb, l):
+    def vgs_for(self, id_w, vds, vsb, l, start=None):
+        """VGS (V) at which the device carries id_w (A/um) at one VDS, VSB and L.
+
+        Without a start it inverts the whole log ID/W curve. With a start near the answer it
+        takes secant steps on log ID/W through at() instead, to within 1e-6 of the target: a
+        few lookups against a whole curve, for callers that invert at every step of a solve.
+        """
         if not id_w > 0:
             raise TableError(f"ID/W = {id_w} is not a positive current density")
+        if start is not None:
+            return self._vgs_near(id_w, vds, vsb, l, start)
         curve = self._curve("id_w", vds, vsb, l)
         if not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
             raise TableError(f"ID/W of {self.model} at {self.corner} does not rise with VGS at "
@@ -642,6 +650,23 @@ class MosTable:
                              f"{math.exp(curve[-1]):.3g} A/um for {self.model} at {self.corner} "
                              f"(VDS = {vds:g} V, VSB = {vsb:g} V, L = {l:g} um)")
         return float(np.interp(target, curve, self.vgs))
+
+    def _vgs_near(self, id_w, vds, vsb, l, start):
+        target = math.log(id_w)
+        low, high = float(self.vgs[0]), float(self.vgs[-1])
+        x0, x1 = start, start + 0.02
+        f0 = math.log(self.at("id_w", min(max(x0, low), high), vds, vsb, l)) - target
+        for _ in range(30):
+            f1 = math.log(self.at("id_w", min(max(x1, low), high), vds, vsb, l)) - target
+            if abs(f1) < 1e-6:
+                return min(max(x1, low), high)
+            # stalled on an end of the VGS axis: the current is outside the table
+            if f1 == f0:
+                raise TableError(f"ID/W = {id_w:g} A/um is outside the table for {self.model} at "
+                                 f"{self.corner} (VDS = {vds:g} V, VSB = {vsb:g} V, L = {l:g} um)")
+            x0, x1, f0 = x1, min(max(x1 - f1 * (x1 - x0) / (f1 - f0), low + 1e-3), high), f1
+        raise TableError(f"no VGS found for ID/W = {id_w:g} A/um of {self.model} at {self.corner} "
+                         f"in 30 steps from {start:g} V")
 
     def gm_id_for(self, id_w, vds, vsb, l):
         return self.at("gm_id", self.vgs_for(id_w, vds, vsb, l), vds, vsb, l)
@@ -742,7 +767,14 @@ class Tables:
             raise TableError(f"the resistor table in {self.folder} is garbled: {error}")
 
 
+_LOADED = {}
+
+
 def load(folder):
+    """The tables of a folder, shared by every caller in the process while its manifest is unchanged.
+
+    The sizer's workers are forked after the first load, so they start with the tables read.
+    """
     if not os.path.isdir(folder):
         raise TableError(f"no table folder {folder}; run make tables")
     path = os.path.join(folder, "manifest.json")
@@ -750,6 +782,12 @@ def load(folder):
         raise TableError(f"no manifest.json in {folder}; run make tables")
     try:
         with open(path) as handle:
-            return Tables(folder, json.load(handle))
+            text = handle.read()
+        key = os.path.realpath(folder)
+        if key in _LOADED and _LOADED[key][0] == text:
+            return _LOADED[key][1]
+        held = Tables(folder, json.loads(text))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TableError(f"{path} is not a readable manifest: {error}")
+    _LOADED[key] = (text, held)
+    return held

@@ -104,6 +104,20 @@ def test_vgs_for_inverts_at(lvt):
         assert lvt.at("id_w", vgs_second, 0.5, 0.2, 2.0) == pytest.approx(second, rel=1e-9)
 
 
+def test_vgs_for_from_a_start_agrees_with_the_whole_curve(lvt):
+    for start in (0.3, 0.5, 0.9):
+        assert lvt.vgs_for(1.4e-7, 0.5, 0.2, 2.0, start) == pytest.approx(
+            lvt.vgs_for(1.4e-7, 0.5, 0.2, 2.0), abs=1e-6)
+
+
+def test_vgs_for_from_a_start_off_the_current_range(lvt):
+    top = stored(lvt, "id_w", 1.5, 0.5, 0.2, 2.0)
+    with pytest.raises(tables.TableError, match="outside the table"):
+        lvt.vgs_for(top * 1.1, 0.5, 0.2, 2.0, 1.4)
+    with pytest.raises(tables.TableError, match="not a positive current density"):
+        lvt.vgs_for(0.0, 0.5, 0.2, 2.0, 0.5)
+
+
 def test_vgs_for_off_the_current_range(lvt):
     top = stored(lvt, "id_w", 1.5, 0.5, 0.2, 2.0)
     assert lvt.vgs_for(top, 0.5, 0.2, 2.0) == pytest.approx(1.5)
@@ -126,6 +140,17 @@ def test_resistor_unit(held):
     assert held.resistor(POLY, "tt", temp=85).body(4.2) > unit.body(4.2) > \
         held.resistor(POLY, "tt", temp=0).body(4.2)
     assert held.resistor(POLY, "tt", temp=85).head == unit.head
+
+
+# LOADING
+def test_load_shares_the_tables_until_the_manifest_changes(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(CASES, folder)
+    first = tables.load(str(folder))
+    assert tables.load(str(folder)) is first
+    manifest = folder / "manifest.json"
+    manifest.write_text(manifest.read_text().replace('"jobs"', '"jobs" ', 1))
+    assert tables.load(str(folder)) is not first
 
 
 # ERRORS

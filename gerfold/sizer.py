@@ -1,6 +1,7 @@
 """Sizing of the fold slice: a search over the budget, checked by the full slice model."""
 
 import dataclasses
+import functools
 import math
 import multiprocessing
 import os
@@ -331,16 +332,42 @@ class Quick:
 # Wiring of the first slice's extraction (tests/cases/first_slice.toml): about 100 fF on each
 # direct output, 6 fF on an interpolated one, 40 fF on each used tap and 24 fF between P and N
 # of a folder. The drain diffusion follows the fingers.
-WIRING = {"direct": 103e-15, "interpolated": 6e-15, "tap": 40e-15, "coupling": 24e-15}
-STRIP = 0.29               # um, drain diffusion between two gates, shared by both fingers
+# Wiring and P-N coupling come from the first slice's extraction. The drains are the sizing's
+# own fingers, each interior strip shared by two fingers.
+EXTRACTED = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                         "tests", "cases", "first_slice_extracted.spice")
+STRIP = 0.29               # um, drain diffusion between two gates
 
 
-def parasitics(chosen):
+@functools.lru_cache(maxsize=None)
+def _extracted(path):
+    return budget.parasitics(path)
+
+
+def wiring(path=EXTRACTED):
+    """The quick model's wiring (F): the mean of the direct outputs, of the interpolated ones
+    and of the taps."""
+    found = _extracted(path)["wiring"]
+    groups = {"direct": ("ap", "an", "bp", "bn"), "interpolated": ("ip", "in"),
+              "tap": tuple(node for node in found if node[0] == "t")}
+    lumped = {}
+    for name, nodes in groups.items():
+        values = [found[node] for node in nodes if node in found]
+        if not values or len(values) < len(nodes):
+            raise SizerError(f"{path}: no {name} wiring")
+        lumped[name] = sum(values) / len(values)
+    return lumped
+
+
+def parasitics(chosen, path=EXTRACTED):
     """Wiring, P-N coupling and drain diffusion of a sizing, for the full slice model."""
-    wiring = {node: WIRING["direct"] for node in ("ap", "an", "bp", "bn")}
-    wiring.update({"ip": WIRING["interpolated"], "in": WIRING["interpolated"]})
-    for tap in chosen.used_taps:
-        wiring[("tm" if tap < 0 else "t") + str(abs(tap))] = WIRING["tap"]
+    found = _extracted(path)
+    nodes = ["ap", "an", "bp", "bn", "ip", "in"]
+    nodes += [("tm" if tap < 0 else "t") + str(abs(tap)) for tap in chosen.used_taps]
+    missing = [node for node in nodes if node not in found["wiring"]]
+    if missing or set(found["coupling"]) != {"a", "b"}:
+        raise SizerError(f"{path}: no wiring for {', '.join(missing) or 'the P-N coupling'}")
+    wiring = {node: found["wiring"][node] for node in nodes}
     diffusion = {}
     for node in ("ap", "an", "bp", "bn"):
         fingers = []
@@ -348,8 +375,7 @@ def parasitics(chosen):
             finger = mos.finger_w
             fingers += [(mos.model, finger, STRIP / 2 * finger, finger + STRIP)] * count
         diffusion[node] = fingers
-    return {"wiring": wiring, "coupling": {"a": WIRING["coupling"], "b": WIRING["coupling"]},
-            "diffusion": diffusion}
+    return {"wiring": wiring, "coupling": dict(found["coupling"]), "diffusion": diffusion}
 
 
 # FULL MODEL
@@ -397,7 +423,7 @@ def calibrate(chosen, held, folder, corner_list, chosen_spec, jobs=2):
                     supply=False, jobs=jobs)
     factors = {}
     for corner in corner_list:
-        quick = Quick(held, corner, chosen_spec).evaluate(chosen, WIRING)
+        quick = Quick(held, corner, chosen_spec).evaluate(chosen, wiring())
         for position in (0,):
             entry = quick[(position, 2)]
             direct, interpolated = measured[corner.name][position]["a2"], \
@@ -463,7 +489,7 @@ def quick_figures(chosen, models, factors, chosen_spec):
     tail_room, top_room, bleed_room, supply = math.inf, math.inf, math.inf, 0.0
     error_hard = error_ends = 0.0
     for name, model in models.items():
-        found = model.evaluate(chosen, WIRING)
+        found = model.evaluate(chosen, wiring())
         for position in (0, 6):
             factor = factors[(name, position)]
             for fold in (1, 2, 4):

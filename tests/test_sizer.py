@@ -1,6 +1,7 @@
 import dataclasses
 import math
 import random
+import re
 import subprocess
 import sys
 import tomllib
@@ -78,6 +79,50 @@ def test_tail_finger_wider_than_the_pair_finger_is_refused(product):
     chosen = sizer.make_design(sizer.HAND, product)
     chosen = dataclasses.replace(chosen, tail=dataclasses.replace(chosen.tail, w=35.35, nf=7))
     assert any("crosses" in problem for problem in sizer.check_layout_limits(chosen))
+
+
+# PARASITICS FROM THE EXTRACTED FIXTURE
+def test_lumped_wiring_by_hand():
+    found = budget.parasitics(sizer.EXTRACTED)["wiring"]
+    lumped = sizer.wiring()
+    # four direct outputs of about 100 fF each, two interpolated of about 6 fF
+    assert lumped["direct"] == pytest.approx(sum(found[n] for n in ("ap", "an", "bp", "bn")) / 4)
+    assert 90e-15 < lumped["direct"] < 115e-15
+    assert 4e-15 < lumped["interpolated"] < 9e-15
+    assert 30e-15 < lumped["tap"] < 55e-15
+
+
+def test_strip_is_the_extracted_shared_drain():
+    # most fingers of the first slice share their drain strip with a neighbour
+    ratios = [round(area / width, 4) for node in ("ap", "an", "bp", "bn")
+              for _, width, area, _ in budget.parasitics(sizer.EXTRACTED)["diffusion"][node]]
+    assert max(set(ratios), key=ratios.count) == pytest.approx(sizer.STRIP / 2)
+
+
+def test_sizing_takes_every_used_tap_from_the_fixture(product):
+    chosen = sizer.make_design(sizer.HAND, product)
+    found = sizer.parasitics(chosen)
+    assert set(found["wiring"]) == {"ap", "an", "bp", "bn", "ip", "in", "t0", "t1", "t8", "t9",
+                                    "t16", "t17", "t24", "t25", "tm8", "tm7"}
+    assert set(found["coupling"]) == {"a", "b"}
+    assert len(found["diffusion"]["ap"]) == 5 * chosen.pair.nf + chosen.bleed.nf
+
+
+@pytest.mark.parametrize("drop, message", [
+    (r"^C\w+ .*\bt16\b.*$", "t16"),
+    (r"^C\w+ .*\b(OUTA_P OUTA_N|OUTA_N OUTA_P)\b.*$", "coupling"),
+])
+def test_fixture_without_a_net_fails(tmp_path, product, drop, message):
+    text = open(sizer.EXTRACTED).read()
+    path = tmp_path / "extracted.spice"
+    path.write_text(re.sub(drop, "", text, flags=re.M))
+    with pytest.raises(sizer.SizerError, match=message):
+        sizer.parasitics(sizer.make_design(sizer.HAND, product), str(path))
+
+
+def test_missing_fixture_fails(tmp_path, product):
+    with pytest.raises(budget.BudgetError):
+        sizer.parasitics(sizer.make_design(sizer.HAND, product), str(tmp_path / "none.spice"))
 
 
 # ROWS AND LIMITS

@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import os
 import re
@@ -267,9 +268,13 @@ def test_models_follow_the_corner(chosen):
 
 # A SECOND SIMULATION OF TWO SHIFTS
 def _crossing_of(chosen, head, label):
-    start, stop = benches.sweep(chosen)
+    # a2's own search window, on the bench's sweep grid
+    ideal = next(value for name, _, value in benches.crossings(chosen) if name == "a2")
+    start = benches.sweep(chosen)[0]
+    low = start + math.floor((ideal - benches.WINDOW - start) / benches.STEP + 1e-6) * benches.STEP
+    high = start + math.ceil((ideal + benches.WINDOW - start) / benches.STEP - 1e-6) * benches.STEP
     control = [".control", "set num_threads=1", "set dpolydegree=4",
-               f"dc VVIN {start:.6g} {stop:.6g} {benches.STEP:.6g}"]
+               f"dc VVIN {low - benches.STEP:.6g} {high + benches.STEP:.6g} {benches.STEP:.6g}"]
     control += benches._search(chosen, ["a2"]) + ["print x_a2", ".endc", ".end"]
     text = decompose.simulate(head + "\n".join(control) + "\n", label)
     found = re.search(r"^x_a2\s*=\s*(\S+)$", text, re.M)
@@ -287,7 +292,6 @@ def test_one_sigma_steps_against_a_resweep(built):
     text = decompose.deck(chosen, prepared, decompose.kit_path(chosen), corner, 0, ["a2"],
                           decompose.slice_role)
     head = text[:text.index(".control")]
-    base = _crossing_of(chosen, head, "nominal")
 
     finger = next(line for line in head.splitlines() if line.lower().startswith("x_xfa_xmt1 "))
     source = "v_g" + re.search(r"dq_g(\d+)", finger).group(1)
@@ -295,8 +299,7 @@ def test_one_sigma_steps_against_a_resweep(built):
                                 chosen.tail.l)
     lines = [re.sub(rf"^({source} \S+ \S+) 0$", rf"\g<1> {-sigma:.9g}", line) for line in head.splitlines()]
     assert lines != head.splitlines()
-    moved = _crossing_of(chosen, "\n".join(lines) + "\n", "tail step")
-    assert (moved - base) * 1000 == pytest.approx(terms["shift:XFA/MT1"], rel=0.02)
+    tail_step = "\n".join(lines) + "\n"
 
     string = prepared.strings["R(t1,t8)"]
     head_r, body_r = mismatch.unit_resistances(string.model, chosen.unit_l)
@@ -308,5 +311,11 @@ def test_one_sigma_steps_against_a_resweep(built):
     lines = [re.sub(rf"\b{drawn}\b", f"l={longer:.6f}", line)
              if line.split() and line.split()[0].lower() in names else line
              for line in head.splitlines()]
-    moved = _crossing_of(chosen, "\n".join(lines) + "\n", "longer string")
-    assert (moved - base) * 1000 == pytest.approx(terms["shift:R(t1,t8)"], rel=0.02)
+    longer_string = "\n".join(lines) + "\n"
+
+    # the three sweeps are independent, and two cores take them in parallel
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        base, tail, resistor = pool.map(lambda job: _crossing_of(chosen, *job), [
+            (head, "nominal"), (tail_step, "tail step"), (longer_string, "longer string")])
+    assert (tail - base) * 1000 == pytest.approx(terms["shift:XFA/MT1"], rel=0.02)
+    assert (resistor - base) * 1000 == pytest.approx(terms["shift:R(t1,t8)"], rel=0.02)

@@ -158,6 +158,12 @@ sizing is stepped one variable at a time for 80 more evaluations. The leaders th
 the full model at every corner and both positions, best first, until one holds the fold-2
 error rows. That sizing is written.
 
+The full model loads each output node and each used tap with the wiring and the P-N coupling of
+the first slice's extraction, kept in tests/cases/first_slice_extracted.spice with the command
+that made it and read by the budget's reader of extracted netlists. The drains on the output
+nodes are the sizing's own fingers. The quick model takes the mean wiring of the direct outputs,
+of the interpolated outputs and of the taps from the same file.
+
 INL budget
 ----------
 

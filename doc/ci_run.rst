@@ -135,3 +135,49 @@ first slice's runs took 6 to 14 s in the run of 1b69099, so the machine was slow
 as well. From the run of 496f1e2, the added steps and the dearer runs would give about 57
 minutes. We could not show the limit held on this machine, and it is listed in signoff/pending
 (gerfold:ci_time).
+
+Run with the seeded benches
+---------------------------
+
+We timed the same command on a clean clone of commit afb7cd2 (``taskset -c 0,1``, empty HOME,
+nothing else running on the machine). It adds the seeded crossing and bandwidth sweeps of
+doc/benches.rst, the sizer's wiring from an extracted fixture and the layout package. It exited
+0 after 1033 s (17.2 minutes), with ``SIGNOFF OPEN`` as the last line of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - pip install, ``make tables``
+     - 36
+   * - ``gerfold size --compromise`` and the check against the committed file
+     - 42
+   * - ``make emit layout extract``
+     - 17
+   * - ``make check-layout`` and tests (335)
+     - 97
+   * - ``gerfold decompose`` at tt, both slice positions
+     - 37
+   * - signoff lock, drc, lvs, pex (as each reports)
+     - 20
+   * - signoff spec (420 runs)
+     - 700
+   * - signoff faults (eight entries)
+     - 97
+
+The specification rows took 700 s against 4363 s in the run of 94690a0. A seeded crossing run
+takes 2.6 to 3.1 s on an idle core against 3.4 to 10.6 s before, and signoff ran two at a time
+on the two cores. Part of the difference is the machine, whose speed changed within the day:
+the sizer's spec_infeasible run took 23 s in a test run at noon and 31 to 37 s two hours later
+with the same code, and ``signoff run --only spec`` with the seeded decks took 618 s on two
+cores while other work ran on the other six. Every row and every fault has the status it had at 00399e6: the errors of
+folds 2 and 3, sigma_i1, the supply current and the area pass, and every other row and the
+load_quarter_unit_slope fault are open with their signoff/pending rows.
+
+The slowest tests of this run are the two whole sizer runs on the test specifications (23 to 31 s
+and 14 to 18 s on two cores), the quick model against the full one (6 to 8 s) and the dummy-tail
+step against ngspice (6 s). The re-sweep of the decomposition now sweeps only the window of a2,
+three sweeps in parallel, and went from 9.1 s to 4.0 s. Starting the two sizer runs beside the
+other tests made the suite slower on two cores (75 s against 68 s), because the suite is bound by
+its processor time, so that change was not kept.

@@ -169,7 +169,7 @@ doc/benches.rst, the sizer's wiring from an extracted fixture and the layout pac
 The specification rows took 700 s against 4363 s in the run of 94690a0. A seeded crossing run
 takes 2.6 to 3.1 s on an idle core against 3.4 to 10.6 s before, and signoff ran two at a time
 on the two cores. Part of the difference is the machine, whose speed changed within the day:
-the sizer's spec_infeasible run took 23 s in a test run at noon and 31 to 37 s two hours later
+the sizer's spec_infeasible run took 23 s in a test run at 14:20 UTC and 31 to 37 s after 15:40
 with the same code, and ``signoff run --only spec`` with the seeded decks took 618 s on two
 cores while other work ran on the other six. Every row and every fault has the status it had at 00399e6: the errors of
 folds 2 and 3, sigma_i1, the supply current and the area pass, and every other row and the

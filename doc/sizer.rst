@@ -156,7 +156,7 @@ The search is scipy's differential evolution (a seeded first generation of 48 wi
 sizes among them, and 8 more), run on two processes. After the second calibration, the best
 sizing is stepped one variable at a time for 80 more evaluations. The leaders then go through
 the full model at every corner and both positions, best first, until one holds the fold-2
-error rows. That sizing is written.
+error rows, three at most. That sizing is written, or the first of them where none holds.
 
 The full model loads each output node and each used tap with the wiring and the P-N coupling of
 the first slice's extraction, kept in tests/cases/first_slice_extracted.spice with the command

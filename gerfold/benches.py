@@ -46,7 +46,7 @@ def _volts(value):
     return f"{value:.6g}"
 
 
-def _circuit(chosen, ac=False, shifted=True, seeded=False):
+def _circuit(chosen, ac=False, shifted=True, reltol="1e-4"):
     """Sources, loads and the cell; every reference follows slice_pos, which signoff sets."""
     shift = f"{{slice_pos*{_volts(chosen.tap_step)}}}" if shifted else "0"
     refhi = chosen.reflo + chosen.width
@@ -66,27 +66,27 @@ def _circuit(chosen, ac=False, shifted=True, seeded=False):
             lines.append(f"CL{pin} {pin} VSS {LOAD}")
 
     # KLU factors the extracted netlist's matrix about 1.6 times faster than SPARSE.
-    if not seeded:
-        lines.append(".options klu reltol=1e-4")
-        return lines
-
-    # signoff's HSPICE mode solves every dc sweep point from a cold start, and without a
-    # starting guess most points above about 1.28 V fall back to gmin stepping. The node sets
-    # hold each output at its common mode, which the seed lines solve at the run's own corner
-    # and sample from a first guess at the supply, where the loads pull them. A cold start
-    # then lands anywhere inside reltol, tens of microvolts on a crossing at 1e-4, so the
-    # seeded decks converge to 1e-6.
-    params = " ".join(f"{_seed(pin)}={_volts(chosen.vdd)}" for pin in SEEDED)
-    sets = " ".join(f"v({pin})={{{_seed(pin)}}}" for pin in SEEDED)
-    lines += [f".param {params}", f".nodeset {sets}", ".options klu reltol=1e-6"]
+    lines.append(f".options klu reltol={reltol}")
     return lines
-
-
-SEEDED = [pin for pins in OUTPUTS.values() for pin in pins]
 
 
 def _seed(pin):
     return f"seed_{pin.lower()}"
+
+
+# signoff's HSPICE mode solves every dc sweep point from a cold start, and without a starting
+# guess most points above about 1.28 V fall back to gmin stepping. The node sets hold each
+# output at its common mode, which _seeding solves at the run's own corner and sample from a
+# first guess at the supply, where the loads pull them. A cold start then lands anywhere inside
+# reltol, tens of microvolts on a crossing at 1e-4, so the seeded decks converge to 1e-6.
+SEEDED_RELTOL = "1e-6"
+
+
+def _node_sets(chosen):
+    pins = [pin for pair in OUTPUTS.values() for pin in pair]
+    params = " ".join(f"{_seed(pin)}={_volts(chosen.vdd)}" for pin in pins)
+    sets = " ".join(f"v({pin})={{{_seed(pin)}}}" for pin in pins)
+    return [f".param {params}", f".nodeset {sets}"]
 
 
 def _seeding():
@@ -132,7 +132,7 @@ def _search(chosen, names=None):
 def crossing(chosen):
     start, stop = sweep(chosen)
     lines = [f"{chosen.cell} crossing bench"]
-    lines += _circuit(chosen, seeded=True)
+    lines += _circuit(chosen, reltol=SEEDED_RELTOL) + _node_sets(chosen)
     lines += ["", ".control", "set num_threads=1", "set dpolydegree=4"]
     lines += _seeding()
     lines.append(f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}")
@@ -159,7 +159,7 @@ def crossing(chosen):
 def bandwidth(chosen):
     start, stop = sweep(chosen)
     lines = [f"{chosen.cell} bandwidth bench"]
-    lines += _circuit(chosen, ac=True, seeded=True)
+    lines += _circuit(chosen, ac=True, reltol=SEEDED_RELTOL) + _node_sets(chosen)
     lines += ["", ".control", "set num_threads=1", "set dpolydegree=4"]
     lines += _seeding()
     lines.append(f"dc VVIN {_volts(start)} {_volts(stop)} {_volts(STEP)}")

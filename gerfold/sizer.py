@@ -10,7 +10,7 @@ import time
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from gerfold import area, benches, budget, design, mismatch, spec as specs, tables
+from gerfold import area, benches, budget, circuit, design, mismatch, spec as specs, tables
 
 UNIT_MODEL = "sky130_fd_pr__res_high_po_0p69"
 IBIAS = 2e-6               # A into the IBIAS pin, mirrored 1:1 into every tail and bleed finger
@@ -29,7 +29,8 @@ SEED = 20261223            # the same sizing on every run, so that CI can diff t
 GENERATIONS = 8            # 432 candidates with POPULATION, to keep the run within its minute
 POPULATION = 4             # candidates per variable in each generation
 POLISH = 80                # quick evaluations stepped from the best sizing, within the minute
-RERANK = 20                # leaders scored again after the second calibration, each tried in full
+RERANK = 20                # leaders scored again after the second calibration
+TRIES = 3                  # leaders run through the full model at most, about 12 s each
 CAP = 1.1                  # a family stops pulling once it meets its target by 10 %
 FLOOR = 0.01               # a ratio below 1 % counts as 1 %, so one family cannot swamp the rest
 ROW_WEIGHT = 4             # a family short of its row's limit counts five times as much
@@ -352,10 +353,9 @@ def wiring(path=EXTRACTED):
               "tap": tuple(node for node in found if node[0] == "t")}
     lumped = {}
     for name, nodes in groups.items():
-        values = [found[node] for node in nodes if node in found]
-        if not values or len(values) < len(nodes):
+        if not nodes or any(node not in found for node in nodes):
             raise SizerError(f"{path}: no {name} wiring")
-        lumped[name] = sum(values) / len(values)
+        lumped[name] = sum(found[node] for node in nodes) / len(nodes)
     return lumped
 
 
@@ -363,7 +363,7 @@ def parasitics(chosen, path=EXTRACTED):
     """Wiring, P-N coupling and drain diffusion of a sizing, for the full slice model."""
     found = _extracted(path)
     nodes = ["ap", "an", "bp", "bn", "ip", "in"]
-    nodes += [("tm" if tap < 0 else "t") + str(abs(tap)) for tap in chosen.used_taps]
+    nodes += [circuit.tap_net(tap).lower() for tap in chosen.used_taps]
     missing = [node for node in nodes if node not in found["wiring"]]
     if missing or set(found["coupling"]) != {"a", "b"}:
         raise SizerError(f"{path}: no wiring for {', '.join(missing) or 'the P-N coupling'}")
@@ -889,7 +889,7 @@ def size(chosen_spec, folder, jobs=2, generations=GENERATIONS, population=POPULA
     # the error rows that bind are held by the full model, best candidates first
     tries = []
     chosen = measured = None
-    for found in ranked:
+    for found in ranked[:TRIES]:
         trial = make_design(found.sizing, chosen_spec)
         try:
             values = full(trial, folder, corner_list, jobs=jobs)

@@ -121,9 +121,10 @@ Decomposition
 ``gerfold decompose`` flattens the schematic or the extracted netlist and maps each extracted
 finger to its schematic device by its nets. It then adds a 0 V source in series with the gates
 of every schematic device and one in series with every resistor string. One ngspice process
-runs per corner and slice position. Each process sweeps VIN as the crossing bench does. At
-every crossing it then runs the following:
+runs per corner and slice position. Each process sweeps VIN as the crossing bench does and
+takes the peak supply current of the sweep. At every crossing it then runs the following:
 
+- ``op``, for the bias of the tails and pairs and the error of every used tap;
 - ``tf`` from VIN and from every series source, for the slope and each shift;
 - ``ac`` with a differential current into each output pair, for the node resistance, pole and
   capacitance;

@@ -33,9 +33,11 @@ A row of the locked specification is named as in signoff/fold_slice.limits.toml.
    * - 3
      - Slope, bandwidth at I and current do not close together.
      - critical
-     - PMOS bleed of b = 10/7 tail currents on both outputs, and the current budget counts
-       dummies, bias and ladder. The sizer that trades them is not built.
-     - Bandwidth rows bw_i1 to bw_i4 and the supply row; open under gerfold:sizer.
+     - PMOS bleed on both outputs, and the current budget counts dummies, bias and ladder.
+       ``gerfold size`` trades them (doc/sizer.rst). No sizing of this topology that it
+       found meets slope and bandwidth together.
+     - The supply row, met in CI; the slope and bandwidth rows, open under
+       fold_slice:spec:slope_* and fold_slice:spec:bandwidth_*.
    * - 4
      - A dummy with its drain on VDD cancels only half the end residual.
      - critical
@@ -50,8 +52,9 @@ A row of the locked specification is named as in signoff/fold_slice.limits.toml.
    * - 6
      - DIBL of the steered tails leaves 0.55 to 0.71 mV of systematic error.
      - major
-     - Not fixed yet. The prediction per crossing belongs to the sizer.
-     - Error rows at both slice positions; open under gerfold:sizer.
+     - Not fixed yet (no tail cascodes). The budget predicts the steered tails' part of
+       every crossing error, and ``gerfold check`` holds each predicted error to ngspice.
+     - Error rows at both slice positions, met at folds 2 and 3 in CI; ``gerfold check``.
    * - 7
      - Half-length end segments of the ladder carry a full contact head and move the
        end taps by 1.1 to 1.8 mV.
@@ -67,26 +70,34 @@ A row of the locked specification is named as in signoff/fold_slice.limits.toml.
      - tests/test_benches.py (a zero 99 mV away is found, one 101 mV away is not, and the
        slope and bandwidth are then taken at the ideal position). The three planted faults
        of the slice are [[fault]] entries (doc/faults.rst); the one that fails slope_a2 is
-       open under fold_slice:faults:load_quarter_unit_slope, and the sizer's fault under
-       gerfold:faults.
+       open under fold_slice:faults:load_quarter_unit_slope. The sizer's fault
+       (inl_offset_minimum) fails ``gerfold check``.
    * - 9
      - Magnitudes alone let an inverted output or a swapped P/N order pass the prediction
        check.
      - critical
      - The crossing bench prints signed slopes (slope_a1_signed and so on) beside the
-       magnitudes. The prediction check is not built.
-     - tests/test_benches.py (a falling output prints a negative signed slope); open under
-       gerfold:check.
+       magnitudes. The design file gives each slope row its sense, and ``gerfold check``
+       compares the slopes signed and the sign of every crossing error predicted beyond
+       0.1 mV.
+     - tests/test_check.py (signed slope and error cases) and the fault port_order_swapped,
+       which swaps OUTA_P and OUTA_N in the emitted cell and fails ``gerfold check`` on
+       slope_a2 and slope_a3 while every crossing error still agrees.
    * - 10
      - The minimum-for-maximum patch changes only the folder term and hides in the sum.
      - major
-     - Belongs to the sizer's budget tests.
-     - Open under gerfold:sizer and gerfold:faults.
+     - ``gerfold check`` compares the folder term, the least slope and the sum of the INL
+       budget each on its own with the same terms from ngspice.
+     - The fault inl_offset_minimum fails ``gerfold check`` on inl.sum_mv, and the budget's
+       own test test_inl_sum_by_hand (tests/test_faults.py).
    * - 11
      - A 40-sample sigma scatters by 11 %.
      - major
-     - Belongs to the sizer (target 0.92 mV) and the prediction check.
-     - Open under gerfold:sizer and gerfold:check.
+     - The sizer targets 0.92 mV. ``gerfold check`` holds the predicted sigma to a
+       deterministic sensitivity run, not to a draw.
+     - tests/test_check.py (cases 24 % and 26 % off in both directions); the sensitivity
+       sigma against a 300-sample run at tt in doc/check.rst, within 11.7 % at every
+       crossing and both slice positions.
    * - 12
      - 400 mismatch runs take 22 to 27 minutes on two cores.
      - critical
@@ -193,7 +204,7 @@ project does about each of them.
        that take area.
      - major
      - The area is a function of the device sizes, taken from the layout generator's own
-       block sizes (gerfold/area.py), so the sizer can hold the area row with a reserve. The
-       search and its reserve are not built.
+       block sizes (gerfold/area.py), so the sizer holds the area row with 1,200 um2 kept
+       in reserve.
      - tests/test_area.py (the model against four built layouts); the area row in every CI
-       run; the search is open under gerfold:sizer.
+       run.

@@ -1,8 +1,9 @@
 Planted faults
 ==============
 
-The slice carries three faults of the specification and one of the layout check, each a patch
-in tests/faults/ and one or more [[fault]] entries in signoff/fold_slice.toml. signoff applies
+The slice carries the four faults of the specification, one of the layout check and one of the
+prediction check, each a patch in tests/faults/ and one or more [[fault]] entries in
+signoff/fold_slice.toml. signoff applies
 the patch to a copy of the project and its build, runs the entry's build command there, and expects the named check to
 fail where it passes on the clean slice. Every patch starts by saying that it is a deliberate
 test bug. tests/test_faults.py checks that each patch applies cleanly to the current sources,
@@ -47,10 +48,16 @@ that the patch names.
      - caught
    * - inl_offset_minimum
      - inl_offset_minimum.patch
-     - the INL tests of the budget and the sizer
+     - ``gerfold check``, inl.sum_mv
+     - caught
+   * - port_order_swapped
+     - port_order_swapped.patch
+     - ``gerfold check``, slope_a2
      - caught
 
-The status column is that of the signoff run of the sized slice at 3437b32.
+The status column is that of the signoff run of the sized slice at 3437b32, and for
+inl_offset_minimum and port_order_swapped that of the whole ``signoff run`` of the commit that
+added port_order_swapped, which caught both.
 
 Layout faults and extraction
 ----------------------------
@@ -160,10 +167,22 @@ Offset terms added as their minimum
 
 The INL sum of the sizer (doc/sizer.rst) takes each term as the largest over the crossings and
 corners. The patch makes ``budget.inl`` take the folder and comparator offsets as their least
-instead, which shrinks the sum and would let the sizer pass a sizing over half an LSB. The entry
-runs the INL tests of the budget and the sizer, which give the terms unequal and in both
-orders, and expects pytest's failure line for ``test_inl_sum_by_hand``. The prediction check
-(``gerfold check``) that the plan names for this fault is not built, so the entry holds the
-fault through those tests alone. tests/test_faults.py runs the same command on a patched copy
-and on the clean tree.
+instead, which shrinks the sum and would let the sizer pass a sizing over half an LSB. The
+entry runs ``gerfold check`` at tt and slice_pos 0 and expects "inl.sum_mv missed". The
+check recomputes the sum from the design file's figures with the sizer's own code and compares
+it with the sum of the ngspice figures (doc/check.rst). The folder term that the sizer records
+stays the largest, so only the sum shows the fault. The budget's own test
+``test_inl_sum_by_hand`` fails on the patch as well (tests/test_faults.py).
 
+Output A with its ports swapped
+-------------------------------
+
+The patch lists OUTA_N before OUTA_P in the port list of the emitted fold_slice cell. Every
+bench connects the cell by position, so output A reaches the benches inverted, while LVS,
+which matches ports by name, and the slope rows, which take the magnitude, both pass. The
+crossing of an inverted output lies where it was, so every error row passes as well. The
+entry runs ``make emit`` and ``gerfold check`` at tt and slice_pos 0 and expects
+"slope_a2 missed": the check compares the slopes signed, and slope_a2 and slope_a3 come out
+with the opposite sign of their prediction.
+
+tests/test_check.py runs the check of both entries on two patched copies and on a clean one.

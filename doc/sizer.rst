@@ -5,8 +5,10 @@ Sizer
 writes designs/fold_slice.toml. It searches the device sizes, the load and interpolator
 strings, the unit resistor and the placement of the range over a fast form of the budget
 (doc/budget.rst), runs the full budget model on the best sizings at every corner and both
-slice positions, and writes every row's predicted figure with its margin. CI runs it and fails
-when the committed design file differs from what it writes.
+slice positions, and writes every row's predicted figure with its margin. A slope row also
+carries its sense, the sign of d(P - N)/dVIN at the crossing, for ``gerfold check``
+(doc/check.rst), which holds every predicted figure to ngspice. CI runs both and fails when
+the committed design file differs from what the sizer writes.
 
 Specification
 -------------

@@ -6,7 +6,7 @@ import shutil
 import sys
 import tempfile
 
-from gerfold import benches, budget, circuit, decompose, design, orient, sizer, tables, xschem
+from gerfold import benches, budget, check, circuit, decompose, design, orient, sizer, tables, xschem
 
 
 def _stage(chosen, cells, staging):
@@ -131,10 +131,20 @@ def main(argv=None):
     p.add_argument("--compromise", action="store_true",
                    help="write the best sizing even when rows are missed, naming them")
     p.set_defaults(run=sizer.command, argv=list(argv if argv is not None else sys.argv[1:]))
+    p = sub.add_parser("check", help="hold the design file's predictions to ngspice on the emitted netlist")
+    p.add_argument("design", nargs="?", default="designs/fold_slice.toml")
+    p.add_argument("--spec", default="specs/fold_slice.toml")
+    p.add_argument("--netlist", default="build/netlist/fold_slice.spice")
+    p.add_argument("--corners", nargs="+", help="every corner of the specification unless given")
+    p.add_argument("--slice-pos", nargs="+", type=int, default=[0, 6])
+    p.add_argument("--crossings", nargs="+", choices=list(budget.CROSSINGS))
+    p.add_argument("--pending", default="signoff/pending", help="the list of open items")
+    p.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (all cores)")
+    p.set_defaults(run=check.command)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (design.DesignError, orient.OrientError, decompose.DecomposeError,
-            budget.BudgetError, sizer.SizerError) as error:
+            budget.BudgetError, sizer.SizerError, check.CheckError) as error:
         print(f"gerfold: {error}", file=sys.stderr)
         return 1

@@ -333,11 +333,16 @@ def read(path, what="netlist"):
         raise DecomposeError(f"{path}: {error}") from None
 
 
-def prepare(netlist, schematic, chosen, crossings=None):
-    """Flattened cell of the netlist with the series and injection sources, and its devices."""
+def prepare(netlist, schematic, chosen, crossings=None, any_order=False):
+    """Flattened cell of the netlist with the series and injection sources, and its devices.
+
+    With any_order the cell's ports may come in another order; the decks still connect them
+    by position, as the benches do.
+    """
     cell = chosen.cell
     ports, elements = flatten(parse(read(netlist), netlist), cell, netlist)
-    if [p.lower() for p in TOP_PORTS] != ports:
+    wanted = [p.lower() for p in TOP_PORTS]
+    if (sorted(wanted) != sorted(ports)) if any_order else (wanted != ports):
         raise DecomposeError(f"{netlist}: the ports of {cell} are not {' '.join(TOP_PORTS)}")
     if os.path.abspath(schematic) == os.path.abspath(netlist):
         reference = elements
@@ -355,12 +360,12 @@ def prepare(netlist, schematic, chosen, crossings=None):
                              + ", ".join(f"{n} ({u} units)" for n, u in differ[:6]))
     prepared = Prepared(ports, elements, dict(sorted(devices.items())),
                         dict(sorted(strings.items())), mos_dummies + unit_dummies)
-    prepared.text = _cell_text(prepared, cell, _injected(chosen, crossings))
+    prepared.text = cell_text(prepared, cell, injected(chosen, crossings))
     return prepared
 
 
 # DECK
-def _injected(chosen, crossings):
+def injected(chosen, crossings):
     """Current sources for the impedance runs: (name, node into, node out of)."""
     sources = []
     for output, (p, n) in benches.OUTPUTS.items():
@@ -379,7 +384,7 @@ def _fold(name):
     return int(name[1:])
 
 
-def _cell_text(prepared, cell, injected):
+def cell_text(prepared, cell, injected):
     nets = {net for element in prepared.elements for net in element.nodes} | set(prepared.ports)
     for _, into, out in injected:
         for net in (into, out):
@@ -437,12 +442,22 @@ def _inner(element, kind):
     return f"@{kind}.xdut.{element.deck_name}.m{element.model.lower()}"
 
 
-def control(chosen, prepared, crossings, role):
-    """Control lines: the crossing search, then op, tf and ac at every crossing."""
+def ladder_taps(chosen, prepared):
+    """Nets of the used taps that the netlist holds, for their errors."""
+    nets = {net for element in prepared.elements for net in element.nodes}
+    return [tap_net(tap).lower() for tap in chosen.used_taps if tap_net(tap).lower() in nets]
+
+
+def control(chosen, prepared, crossings, role, impedances=True):
+    """Control lines: the crossing search, then op, tf and ac at every crossing.
+
+    Without impedances the node and tap impedance runs are left out.
+    """
     start, stop = benches.sweep(chosen)
     ports = prepared.ports
     lines = [".control", "set num_threads=1", "set dpolydegree=4",
-             f"dc VVIN {start:.6g} {stop:.6g} {benches.STEP:.6g}"]
+             f"dc VVIN {start:.6g} {stop:.6g} {benches.STEP:.6g}",
+             "let dq_supply = vecmax(-i(vdd) - i(vrefhi)) * 1e6", "print dq_supply"]
     lines += benches._search(chosen, crossings)
     lines.append("")
     for name in crossings:
@@ -452,12 +467,19 @@ def control(chosen, prepared, crossings, role):
     devices = list(prepared.devices.values())
     strings = list(prepared.strings.values())
     outputs = {o: (p.lower(), n.lower()) for o, (p, n) in benches.OUTPUTS.items()}
+    held_taps = ladder_taps(chosen, prepared)
     for name in crossings:
         p, n = outputs[name[0]]
         out = f"v({p},{n})"
         fold = _fold(name)
         lines += ["", f"* {name}", f"alter VVIN dc = $at_{name}", "op"]
         printed = [(f"dq_{name}_idd", "(-i(vdd) - i(vrefhi)) * 1e6")]
+        for tap in chosen.used_taps:
+            net = tap_net(tap).lower()
+            if net not in held_taps:
+                continue
+            ideal = f"{chosen.tap_voltage(tap):.6g} + v(shift)"
+            printed.append((f"dq_{name}_tap_{net}", f"(v({_node(net, ports)}) - ({ideal})) * 1000"))
         for index, string in enumerate(strings):
             a, b = (_node(net, ports) for net in string.ends)
             printed += [(f"dq_{name}_sv{index}", f"v({a}) - v({b})"),
@@ -489,7 +511,7 @@ def control(chosen, prepared, crossings, role):
                 for output, (pin_p, pin_n) in outputs.items()]
         taps = [chosen.taps_a[fold - 1], chosen.taps_b[fold - 1]]
         runs += [(f"t{tap}", [f"i_t{tap}"], f"v({_node(tap_net(tap).lower(), ports)})") for tap in taps]
-        for label, sources, voltage in runs:
+        for label, sources, voltage in runs if impedances else []:
             lines += [f"alter @i.xdut.{s}[acmag] = 1" for s in sources]
             lines += [f"ac {SWEEP}",
                       f"let zmag = mag({voltage})",
@@ -522,14 +544,15 @@ def control(chosen, prepared, crossings, role):
     return lines
 
 
-def deck(chosen, prepared, kit_root, corner, slice_pos, crossings, role):
+def deck(chosen, prepared, kit_root, corner, slice_pos, crossings, role, impedances=True):
     lines = [f"{chosen.cell} decomposition at {corner['name']}, slice_pos {slice_pos}"]
     lines += model_lines(kit_root, corner)
     lines += [".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
               f".param slice_pos={slice_pos}"]
+    # No node sets here, though the benches have them: ngspice 45 crashes in tf after a .nodeset.
     lines += [prepared.text]
     lines += benches._circuit(chosen, ac=True)
-    lines += [""] + control(chosen, prepared, crossings, role) + [".end"]
+    lines += [""] + control(chosen, prepared, crossings, role, impedances) + [".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -630,8 +653,9 @@ def _need(found, vector, what, where):
     return found[vector]
 
 
-def terms(found, chosen, prepared, kit_root, crossings, group, role, where):
+def terms(found, chosen, prepared, kit_root, crossings, group, role, where, impedances=True):
     """{crossing: {term: value}} from the printed vectors."""
+    supply = _need(found, "dq_supply", "the supply peak over the sweep", where)
     ideal = {name: value for name, _, value in benches.crossings(chosen)}
     result = {}
     for name in crossings:
@@ -650,6 +674,9 @@ def terms(found, chosen, prepared, kit_root, crossings, group, role, where):
             raise DecomposeError(f"{where}: zero slope at {name}")
         row["slope"] = slope
         row["idd_ua"] = get("idd", "the supply current")
+        row["supply_peak_ua"] = supply
+        for net in ladder_taps(chosen, prepared):
+            row[f"tap_error_mv:{net}"] = get(f"tap_{net}", f"the error of tap {net}")
 
         # A +1 sigma threshold is a gate source of -sigma (in either polarity the kit's delvto
         # of +sigma), so the crossing moves by sigma x tf / slope. A string's +1 sigma is a
@@ -674,18 +701,19 @@ def terms(found, chosen, prepared, kit_root, crossings, group, role, where):
             row[key] = math.sqrt(sum(s * s for s in members))
         row["sigma"] = math.sqrt(sum(s * s for s in shifts.values()))
 
-        for output in benches.OUTPUTS:
+        for output in benches.OUTPUTS if impedances else []:
             half = get(f"z_{output}_low", f"impedance of output {output}") / 2
             corner = get(f"z_{output}_f", f"3 dB point of output {output}")
             row[f"r_{output}_kohm"] = half / 1000
             row[f"f_{output}_mhz"] = corner / 1e6
             row[f"c_{output}_ff"] = 1e15 / (2 * math.pi * half * corner)
         for tap in (chosen.taps_a[fold - 1], chosen.taps_b[fold - 1]):
-            resistance = get(f"t{tap}_low", f"impedance of tap {tap}")
-            corner = get(f"t{tap}_f", f"3 dB point of tap {tap}")
-            row[f"r_tap{tap}_kohm"] = resistance / 1000
-            row[f"f_tap{tap}_mhz"] = corner / 1e6
-            row[f"c_tap{tap}_ff"] = 1e15 / (2 * math.pi * resistance * corner)
+            if impedances:
+                resistance = get(f"t{tap}_low", f"impedance of tap {tap}")
+                corner = get(f"t{tap}_f", f"3 dB point of tap {tap}")
+                row[f"r_tap{tap}_kohm"] = resistance / 1000
+                row[f"f_tap{tap}_mhz"] = corner / 1e6
+                row[f"c_tap{tap}_ff"] = 1e15 / (2 * math.pi * resistance * corner)
             row[f"h_tap{tap}_30"] = get(f"h{tap}", f"transfer to tap {tap}")
             row[f"drive_tap{tap}_30"] = get(f"d{tap}", f"drive left at tap {tap}")
         row["bw_mhz"] = get("bw", "the bandwidth") / 1e6
@@ -779,14 +807,19 @@ def kit_path(chosen):
 
 
 def run(chosen, netlist, schematic, corners, positions, jobs, crossings=None,
-        group=slice_group, role=slice_role, limits=LIMITS, report=None):
-    """[(corner, slice_pos, {crossing: {term: value}})] and the prepared netlist."""
+        group=slice_group, role=slice_role, limits=LIMITS, report=None, prepared=None,
+        impedances=True):
+    """[(corner, slice_pos, {crossing: {term: value}})] and the prepared netlist.
+
+    A netlist already prepared (for the same crossings) may be given in place of the paths.
+    """
     crossings = crossings or [name for name, _, _ in benches.crossings(chosen)]
     start, stop = benches.sweep(chosen)
     check_windows(chosen, crossings, start, stop)
     kit_root = kit_path(chosen)
     chosen_corners = load_corners(corners, limits)
-    prepared = prepare(netlist, schematic, chosen, crossings)
+    if prepared is None:
+        prepared = prepare(netlist, schematic, chosen, crossings)
 
     # constants first, so that a missing one fails before any run
     for device in prepared.devices.values():
@@ -796,10 +829,10 @@ def run(chosen, netlist, schematic, corners, positions, jobs, crossings=None,
 
     def one(corner, position):
         label = f"{corner['name']} sp{position}"
-        text = deck(chosen, prepared, kit_root, corner, position, crossings, role)
+        text = deck(chosen, prepared, kit_root, corner, position, crossings, role, impedances)
         output = simulate(text, label)
         found = values(output)
-        result = terms(found, chosen, prepared, kit_root, crossings, group, role, label)
+        result = terms(found, chosen, prepared, kit_root, crossings, group, role, label, impedances)
         if report:
             missed = [name for name in crossings if not result[name]["found"]]
             report(f"{label} done" + (f", no crossing found for {', '.join(missed)} (taken at the "

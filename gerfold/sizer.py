@@ -769,6 +769,10 @@ def predict(chosen_spec, chosen, found, limits):
                 sides.append(high - value)
             margins[key] = min(sides)
         entry["margins"] = margins
+        if kind == "slope":
+            signs = {math.copysign(1, positions[position][crossing]["slope"])
+                     for positions in found.values() for position in row.slice_pos or (0,)}
+            entry["sense"] = int(signs.pop()) if len(signs) == 1 else 0
         key, margin = budget.worst(margins, largest=False)
         entry["worst"] = (key, entry["values"][key], margin)
         entry["met"] = margin >= 0
@@ -980,6 +984,8 @@ def render(result, command):
             lines.append(f"max = {_number(row.high)}")
         lines += [f'worst = "{_position(key)}"', f"figure = {_number(value)}", f"margin = {_number(margin)}",
                   f"met = {'true' if entry['met'] else 'false'}"]
+        if "sense" in entry:
+            lines.append(f"sense = {entry['sense']:<2}                 # sign of d(P - N)/dVIN, 0 where it differs")
         corners = {}
         for point, figure in entry["values"].items():
             if isinstance(point, str):

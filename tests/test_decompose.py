@@ -228,7 +228,7 @@ def test_garbled_output_line_fails():
 
 def test_missing_value_fails(chosen):
     prepared = decompose.prepare(STAND_IN, STAND_IN, chosen, ["a1"])
-    found = {"dq_a1_x": 0.6325, "dq_a1_found": 1.0}
+    found = {"dq_supply": 100.0, "dq_a1_x": 0.6325, "dq_a1_found": 1.0}
     with pytest.raises(decompose.DecomposeError, match=r"no value for the slope at a1 \(dq_a1_slope\)"):
         decompose.terms(found, chosen, prepared, decompose.kit_path(chosen), ["a1"],
                         stand_in_group, stand_in_role, "tt sp0")

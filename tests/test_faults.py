@@ -122,15 +122,14 @@ def test_layout_faults_leave_the_schematic_alone(tmp_path, patch):
     assert changes(tmp_path, patch)[2] == set()
 
 
-def test_inl_fault_fails_the_inl_tests_with_its_message(tmp_path):
-    entry = next(entry for entry in ENTRIES if entry["name"] == "inl_offset_minimum")
-    tree = patched(tmp_path, ROOT / entry["patch"])
+def test_inl_fault_fails_the_budget_tests_too(tmp_path):
+    tree = patched(tmp_path, FAULTS / "inl_offset_minimum.patch")
     for folder in ("tests", "specs", "signoff"):
         shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(entry["command"].split(), cwd=tree, capture_output=True, text=True,
-                            timeout=300)
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_budget.py",
+               "tests/test_sizer.py", "-k", "inl"]
+    result = subprocess.run(command, cwd=tree, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
-    assert entry["says"] in result.stdout
-    clean = subprocess.run(entry["command"].split(), cwd=ROOT, capture_output=True, text=True,
-                           timeout=300)
+    assert "FAILED tests/test_budget.py::test_inl_sum_by_hand" in result.stdout
+    clean = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert clean.returncode == 0, clean.stdout

@@ -197,6 +197,24 @@ def test_error_row_just_past_its_limit(product, value, met):
     assert next(e for e in rows if e["row"].name == "error_a3")["met"] is met
 
 
+@pytest.mark.parametrize("signs, sense", [((-3.5, -3.2), -1), ((3.5, 3.2), 1), ((3.5, -3.2), 0),
+                                          ((-3.5, 3.2), 0)])
+def test_slope_rows_carry_their_sense(product, signs, sense):
+    chosen = sizer.make_design(sizer.HAND, product)
+    found = _found(("tt", "ss_hot"))
+    if sense == 1:
+        for positions in found.values():
+            for values in positions.values():
+                values["b2"] = dict(values["b2"], slope=3.5)
+    found["tt"][0]["b2"] = dict(found["tt"][0]["b2"], slope=signs[0])
+    found["ss_hot"][6]["b2"] = dict(found["ss_hot"][6]["b2"], slope=signs[1])
+    rows = sizer.predict(product, chosen, found, sizer.limits_of(product))
+    entry = next(e for e in rows if e["row"].name == "slope_b2")
+    assert entry["sense"] == sense
+    assert entry["values"][("tt", 0)] == 3.5
+    assert "sense" not in next(e for e in rows if e["row"].name == "error_b2")
+
+
 @pytest.mark.parametrize("value, missed", [(0.849, []), (0.851, ["error_i2"]), (-0.851, ["error_i2"])])
 def test_hard_error_rows_keep_their_margin(value, missed):
     found = _found(("tt", "ff_hot"))

@@ -33,17 +33,19 @@ Size the slice from the default specification, build it and run the sign-off, le
 
     python3 -m pip install -e '.[test]' && make tables size signoff
 
-Run the tests, which need the tables:
+Run the tests, which need the tables and the emitted and extracted netlists:
 
-    python3 -m pip install -e '.[test]' && make tables && python3 -m pytest -q
+    python3 -m pip install -e '.[test]' && make tables emit layout extract && python3 -m pytest -q
 
-The whole CI job, including the installs, is `bash .ci/run`. It also runs `make check-layout`, and it fails when designs/fold_slice.toml differs from what `gerfold size --compromise` writes.
+The whole CI job, including the installs, is `bash .ci/run`. It also runs `make check-layout` and `gerfold check`, and it fails when designs/fold_slice.toml differs from what `gerfold size --compromise` writes.
 
 ## Budget and characterisation
 
-`make tables` sweeps nfet_01v8_lvt, nfet_01v8 and pfet_01v8 with ngspice at the five locked corners and at sf and fs, and writes their gm/ID tables (build/tables/<model>__<corner>.npz, one per device and corner), the res_high_po units (build/tables/resistors.json) and a manifest of the kit files and the grid, about 100 MB in all. The tables are not committed. At 8930745 it took 15 s on 8 cores and 39 s on two (`taskset -c 6,7 make tables`).
+`make tables` sweeps nfet_01v8_lvt, nfet_01v8 and pfet_01v8 with ngspice at the five locked corners and at sf and fs, and writes their gm/ID tables (build/tables/<model>__<corner>.npz, one per device and corner), the res_high_po units (build/tables/resistors.json) and a manifest of the kit files and the grid, 225 MB in all (`du -sh build/tables` at 11531a7). The tables are not committed. At 8930745 it took 15 s on 8 cores and 39 s on two (`taskset -c 6,7 make tables`).
 
 `make size` runs `python3 -m gerfold size --compromise`, which sizes the slice from specs/fold_slice.toml over those tables and writes designs/fold_slice.toml with every row's predicted figure and margin, the INL sum and the rows it misses. Without `--compromise` it writes nothing and exits with 1 when a row or the INL sum is missed. doc/sizer.rst describes the search and gives the sized slice's figures beside signoff's.
+
+`python3 -m gerfold check` holds every figure that the design file predicts to ngspice on the emitted netlist, at every corner and slice position: crossing errors within a quarter of their limit and of the same sign, signed slopes, sigma from a sensitivity run, bandwidth and supply current within 25 %, and the terms of the INL sum. It loads the netlist with the wiring and drain diffusions that the sizer assumed. A miss fails it unless signoff/pending lists it under gerfold:check (doc/check.rst).
 
 `python3 -m gerfold budget` evaluates the budget equations of the slice from those tables at the chosen corners, slice positions and crossings, loading the output nodes with the wiring and drain diffusions of the last extracted netlist when there is one. With `--against` it holds every term to a decomposition run and prints the misses. `python3 -m gerfold decompose` is that decomposition: it takes each crossing apart by device on the schematic or extracted netlist, with ngspice. doc/budget.rst gives both, with the recorded agreement. CI runs the decomposition on the emitted schematic at tt.
 

@@ -181,3 +181,46 @@ step against ngspice (6 s). The re-sweep of the decomposition now sweeps only th
 three sweeps in parallel, and went from 9.1 s to 4.0 s. Starting the two sizer runs beside the
 other tests made the suite slower on two cores (75 s against 68 s), because the suite is bound by
 its processor time, so that change was not kept.
+
+Run with the prediction check
+-----------------------------
+
+We timed the same command on a clean clone of commit d98975c (``taskset -c 0,1``, empty HOME,
+nothing else running on the machine, ``/usr/bin/time -v`` around it). It adds ``gerfold check``
+(doc/check.rst) after the decomposition, its tests and the fault port_order_swapped. It exited 0
+after 1057 s (17.6 minutes), with ``SIGNOFF OPEN`` as the last line of ``signoff run``. The
+times below are the differences of the ``ci:`` lines of that run's log, and signoff's own times
+of its items.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - pip install, ``make tables``
+     - 29
+   * - ``gerfold size --compromise`` and the check against the committed file
+     - 23
+   * - ``make emit layout extract``
+     - 9
+   * - ``make check-layout`` and tests (399)
+     - 103
+   * - ``gerfold decompose`` at tt, both slice positions
+     - 28
+   * - ``gerfold check`` at five corners and both slice positions (495 figures)
+     - 73
+   * - signoff lock, drc, lvs, pex (as each reports)
+     - 20
+   * - signoff spec (420 runs, as it reports)
+     - 649
+   * - signoff faults (nine entries, as it reports)
+     - 133
+
+The prediction check took 73 s, within the 10 minutes that issue 5 allows it on two cores. It
+printed ``check: OPEN`` with three misses, each listed in signoff/pending under
+``gerfold:check:``: error_a1 at ss_cold and ss_hot, slice_pos 0, and the comparator's share of
+the INL sum. Every row and every fault has the status it had at 11531a7, and the new fault
+port_order_swapped is caught. The whole run took 17.6 minutes against 17.2 at afb7cd2: the
+check and the longer test suite add about 2.5 minutes, the faults 36 s more (133 s against 97 s,
+with the new entry running ``gerfold check`` at tt), and the specification rows took 649 s
+against 700 s with the same benches.

@@ -51,9 +51,7 @@ def error_agrees(predicted, simulated, limit):
     """(ok, note) for a crossing error, which is near zero by design."""
     if abs(predicted - simulated) > ERROR_BAND * limit:
         return False, f"apart by {abs(predicted - simulated):.3f} mV, more than {ERROR_BAND * limit:g}"
-    if abs(predicted) > SIGN_FLOOR and math.copysign(1, predicted) != math.copysign(1, simulated):
-        return False, "the sign differs"
-    if abs(predicted) > SIGN_FLOOR and simulated == 0:
+    if abs(predicted) > SIGN_FLOOR and predicted * simulated <= 0:
         return False, "the sign differs"
     return True, ""
 
@@ -315,9 +313,8 @@ def run(chosen, chosen_spec, design_path, netlist, corners, positions, crossings
     if not os.path.isfile(netlist):
         raise CheckError(f"{netlist}: no emitted netlist (run gerfold emit)")
     try:
-        prepared = decompose.prepare(netlist, netlist, chosen, crossings, any_order=True)
+        prepared = decompose.prepare(netlist, netlist, chosen, any_order=True)
         stamp(prepared, chosen, sizer.parasitics(chosen))
-        prepared.text = decompose.cell_text(prepared, chosen.cell, decompose.injected(chosen, crossings))
         results, _ = decompose.run(chosen, netlist, netlist, corners, positions, jobs,
                                    crossings=crossings, report=report, prepared=prepared,
                                    impedances=False)

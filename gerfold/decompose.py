@@ -80,7 +80,6 @@ class Prepared:
     devices: dict
     strings: dict
     dummies: int
-    text: str = ""
 
 
 def _logical_lines(text):
@@ -333,8 +332,9 @@ def read(path, what="netlist"):
         raise DecomposeError(f"{path}: {error}") from None
 
 
-def prepare(netlist, schematic, chosen, crossings=None, any_order=False):
-    """Flattened cell of the netlist with the series and injection sources, and its devices.
+def prepare(netlist, schematic, chosen, any_order=False):
+    """Flattened cell of the netlist and its devices, whose gate and string sources and
+    injections each deck adds.
 
     With any_order the cell's ports may come in another order; the decks still connect them
     by position, as the benches do.
@@ -360,12 +360,11 @@ def prepare(netlist, schematic, chosen, crossings=None, any_order=False):
                              + ", ".join(f"{n} ({u} units)" for n, u in differ[:6]))
     prepared = Prepared(ports, elements, dict(sorted(devices.items())),
                         dict(sorted(strings.items())), mos_dummies + unit_dummies)
-    prepared.text = cell_text(prepared, cell, injected(chosen, crossings))
     return prepared
 
 
 # DECK
-def injected(chosen, crossings):
+def _injected(chosen, crossings):
     """Current sources for the impedance runs: (name, node into, node out of)."""
     sources = []
     for output, (p, n) in benches.OUTPUTS.items():
@@ -384,7 +383,7 @@ def _fold(name):
     return int(name[1:])
 
 
-def cell_text(prepared, cell, injected):
+def _cell_text(prepared, cell, injected):
     nets = {net for element in prepared.elements for net in element.nodes} | set(prepared.ports)
     for _, into, out in injected:
         for net in (into, out):
@@ -550,7 +549,7 @@ def deck(chosen, prepared, kit_root, corner, slice_pos, crossings, role, impedan
     lines += [".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
               f".param slice_pos={slice_pos}"]
     # No node sets here, though the benches have them: ngspice 45 crashes in tf after a .nodeset.
-    lines += [prepared.text]
+    lines += [_cell_text(prepared, chosen.cell, _injected(chosen, crossings))]
     lines += benches._circuit(chosen, ac=True)
     lines += [""] + control(chosen, prepared, crossings, role, impedances) + [".end"]
     return "\n".join(lines) + "\n"
@@ -811,7 +810,7 @@ def run(chosen, netlist, schematic, corners, positions, jobs, crossings=None,
         impedances=True):
     """[(corner, slice_pos, {crossing: {term: value}})] and the prepared netlist.
 
-    A netlist already prepared (for the same crossings) may be given in place of the paths.
+    A netlist already prepared may be given in place of the paths.
     """
     crossings = crossings or [name for name, _, _ in benches.crossings(chosen)]
     start, stop = benches.sweep(chosen)
@@ -819,7 +818,7 @@ def run(chosen, netlist, schematic, corners, positions, jobs, crossings=None,
     kit_root = kit_path(chosen)
     chosen_corners = load_corners(corners, limits)
     if prepared is None:
-        prepared = prepare(netlist, schematic, chosen, crossings)
+        prepared = prepare(netlist, schematic, chosen)
 
     # constants first, so that a missing one fails before any run
     for device in prepared.devices.values():

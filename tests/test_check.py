@@ -275,10 +275,12 @@ def test_an_ngspice_that_fails_fails_the_check(tmp_path, chosen, chosen_spec, mo
 
 
 def test_the_wiring_and_drains_that_the_sizer_assumed_are_stamped(chosen):
-    prepared = decompose.prepare(SCHEMATIC, SCHEMATIC, chosen, ["a2"])
+    prepared = decompose.prepare(SCHEMATIC, SCHEMATIC, chosen)
     found = sizer.parasitics(chosen)
     check.stamp(prepared, chosen, found)
-    text = decompose.cell_text(prepared, chosen.cell, decompose.injected(chosen, ["a2"]))
+    corner = decompose.load_corners(["tt"])[0]
+    text = decompose.deck(chosen, prepared, decompose.kit_path(chosen), corner, 0, ["a2"],
+                          decompose.slice_role)
     wires = re.findall(r"^c_wire_(\w+) (\S+) 0 (\S+)$", text, re.M)
     assert {node: float(value) for node, _, value in wires} == pytest.approx(found["wiring"])
     # each drain on OUTA_P carries its fingers' diffusion, counted as the sizer counts them
@@ -345,7 +347,7 @@ def test_the_faults_of_the_check_fail_it(fault_runs, name):
 
 @pytest.mark.parametrize("change, message", [(1, "fewer drains on outa_p"), (-1, "more sky130_fd_pr__pfet_01v8")])
 def test_drains_that_differ_from_the_sizer_count_fail(chosen, change, message):
-    prepared = decompose.prepare(SCHEMATIC, SCHEMATIC, chosen, ["a2"])
+    prepared = decompose.prepare(SCHEMATIC, SCHEMATIC, chosen)
     found = sizer.parasitics(chosen)
     bleed = [finger for finger in found["diffusion"]["ap"] if "pfet" in finger[0]]
     found["diffusion"]["ap"] = [f for f in found["diffusion"]["ap"] if "pfet" not in f[0]] + \

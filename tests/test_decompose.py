@@ -158,19 +158,19 @@ def test_groups_follow_the_fold(name, fold, group):
 
 
 def test_fingers_and_dummies_of_a_flat_netlist(chosen):
-    prepared = decompose.prepare(FLAT, STAND_IN, chosen, ["a1"])
+    prepared = decompose.prepare(FLAT, STAND_IN, chosen)
     assert {name: (d.width, len(d.fingers)) for name, d in prepared.devices.items()} == {
         "XFA/MI1": (10.0, 2), "XFA/MR1": (10.0, 2)}
     assert prepared.dummies == 2
     # the load of OUTA_P is written VDD first in the flat netlist and last in the stand-in
     assert list(prepared.strings) == ["R(outa_n,vdd)", "R(outa_p,vdd)"]
-    assert list(decompose.prepare(STAND_IN, STAND_IN, chosen, ["a1"]).strings) == list(prepared.strings)
+    assert list(decompose.prepare(STAND_IN, STAND_IN, chosen).strings) == list(prepared.strings)
 
 
 # FAILURES
 def test_extra_device_fails(chosen):
     with pytest.raises(decompose.DecomposeError, match=r"X8 .*maps to no schematic device"):
-        decompose.prepare(str(CASES / "decompose_extra_device.spice"), STAND_IN, chosen, ["a1"])
+        decompose.prepare(str(CASES / "decompose_extra_device.spice"), STAND_IN, chosen)
 
 
 def test_device_matching_two_fails(chosen, tmp_path):
@@ -179,7 +179,7 @@ def test_device_matching_two_fails(chosen, tmp_path):
     schematic = tmp_path / "twice.spice"
     schematic.write_text(text)
     with pytest.raises(decompose.DecomposeError, match="maps to 2 schematic devices"):
-        decompose.prepare(FLAT, str(schematic), chosen, ["a1"])
+        decompose.prepare(FLAT, str(schematic), chosen)
 
 
 def test_string_difference_fails(chosen, tmp_path):
@@ -190,14 +190,14 @@ def test_string_difference_fails(chosen, tmp_path):
     path = tmp_path / "longer.spice"
     path.write_text(text)
     with pytest.raises(decompose.DecomposeError, match=r"R\(outa_n,vdd\) \(2 units\)"):
-        decompose.prepare(str(path), STAND_IN, chosen, ["a1"])
+        decompose.prepare(str(path), STAND_IN, chosen)
 
 
 def test_unparsed_netlist_line_fails(tmp_path, chosen):
     path = tmp_path / "include.spice"
     path.write_text(Path(STAND_IN).read_text().replace("RIB IBIAS", ".include nokit.spice\nRIB IBIAS"))
     with pytest.raises(decompose.DecomposeError, match="can't read '.include nokit.spice'"):
-        decompose.prepare(str(path), str(path), chosen, ["a1"])
+        decompose.prepare(str(path), str(path), chosen)
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
@@ -227,7 +227,7 @@ def test_garbled_output_line_fails():
 
 
 def test_missing_value_fails(chosen):
-    prepared = decompose.prepare(STAND_IN, STAND_IN, chosen, ["a1"])
+    prepared = decompose.prepare(STAND_IN, STAND_IN, chosen)
     found = {"dq_supply": 100.0, "dq_a1_x": 0.6325, "dq_a1_found": 1.0}
     with pytest.raises(decompose.DecomposeError, match=r"no value for the slope at a1 \(dq_a1_slope\)"):
         decompose.terms(found, chosen, prepared, decompose.kit_path(chosen), ["a1"],

@@ -11,7 +11,7 @@ emit:
 	$(PYTHON) -m gerfold emit $(DESIGN) --build $(BUILD)
 
 layout:
-	$(PYTHON) -m layout.build $(DESIGN) $(BUILD)/gds/fold_slice.gds
+	$(PYTHON) -m layout.build $(DESIGN) $(BUILD)/gds/fold_slice.gds --bias $(BUILD)/gds/bias.gds
 
 check-layout:
 	$(PYTHON) -m layout.check $(BUILD)/gds/fold_slice.gds

@@ -26,6 +26,8 @@ Rules
      - within 25 % of a sensitivity run
    * - bandwidth, supply current
      - within 25 %
+   * - load drop
+     - within 25 %, at a1 to a4 and b1 to b4
    * - INL sum
      - the folder term, the least slope, the sum and the comparator's share each within
        25 % of the same term from the ngspice figures; the ladder term is an allowance, and
@@ -33,9 +35,18 @@ Rules
    * - area
      - not an ngspice figure; tests/test_area.py holds the area model to the built layouts
 
-A missing prediction, a crossing that ngspice does not find, an unread ngspice line, an
-ngspice error, a missing netlist and a kit without the mismatch constants each fail the
-check. The last line reads PASS, OPEN or FAIL. OPEN means that every miss is listed in
+The load drop is VDD less the mean of a direct output pair at its crossing, which the budget
+gives as (2.5 - b) I R_L for a tail current I and a bleed of b tail currents on each node. The
+sizer solves the full slice model at each crossing of outputs A and B and writes the drop in mV
+into the design file as one ``[predicted_drop.<crossing>]`` table per crossing, with a list of
+two figures (slice_pos 0 and 6) for each corner. Beside each list, ``<corner>_bleed`` gives b
+as the model finds it at the crossing, one node's bleed current over the tail current of the
+crossing's pair. It is written for reading and is not checked, because the decks print no
+bleed current.
+
+A missing prediction or drop table, a crossing that ngspice does not find, an unread ngspice
+line, an ngspice error, a missing netlist and a kit without the mismatch constants each fail
+the check. The last line reads PASS, OPEN or FAIL. OPEN means that every miss is listed in
 signoff/pending under ``gerfold:check:<figure>`` (the figure may hold ``*``). A listed row
 under which nothing misses fails a whole run, as an unused row fails signoff.
 
@@ -61,6 +72,10 @@ threshold (the kit's sw_mm_vth0 over the root of W L) or of a string (the kit's 
 terms of each unit) times its transfer, over the slope, is that device's crossing shift, and
 the shifts are summed in quadrature. One process holds every source of one corner and
 position with one model load. The impedance runs of ``gerfold decompose`` are left out.
+
+The simulated load drop needs no lines of its own. The ``op`` at each crossing already prints
+the voltage across every resistor string for the string sigma, and the load strings run from
+VDD to each output pin, so the drop is the mean of the two load strings of the output.
 
 The decks carry no node sets. ngspice 45 crashed in the first ``tf`` after a ``.nodeset``, so
 the seeding of the crossing and bandwidth benches (doc/benches.rst) is not used here.
@@ -263,6 +278,35 @@ supply current of 109.673 uA is the check's 109.67 uA. The bench has no stamped 
 bandwidth is not compared here. The tap errors, 4.8e-10 mV at most, are those of the ladder
 bench on the schematic (doc/ladder_bench.rst).
 
+Load drop on a later sizing
+---------------------------
+
+The load drops were added after the run above and compared in a run of their own,
+``taskset -c 0,1 python3 -m gerfold check --corners tt ss_hot --slice-pos 0 6 -j 2``. It ran
+on a later sizing (tails of 5 x 2.08 uA, R_L 30.8 kOhm at tt, bleed 1.20), with the design
+file that ``gerfold size --compromise`` wrote for it and the netlist that ``gerfold emit``
+wrote from that file, and took 1 minute 51 s on two cores. The other corners were not run for
+the drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - predicted
+     - ngspice
+     - prediction over ngspice
+   * - tt
+     - 421.3 to 439.5 mV
+     - 421.1 to 438.1 mV
+     - 1.000 to 1.003
+   * - ss_hot
+     - 417.9 to 434.5 mV
+     - 426.6 to 442.6 mV
+     - 0.980 to 0.982
+
+The drop rises from fold 1 to fold 4 and from slice_pos 0 to 6 in both. At ss_hot the budget
+runs 8 to 9 mV low at every crossing.
+
 Planted faults
 --------------
 
@@ -277,4 +321,6 @@ Two [[fault]] entries run the check at tt and slice_pos 0 on a patched copy (doc
 tests/test_check.py runs both on patched copies beside a clean one and holds the rules above
 with synthetic figures: cases 24 % and 26 % off in both directions, crossing errors of
 +0.3 against -0.3 mV (a miss) and +0.05 against -0.05 mV (agreement), and missing or garbled
-predictions.
+predictions. tests/test_drop.py does the same for the load drop, and holds the budget's drops
+at tt for the committed design file to (2.5 - b) I R_L by hand within 5 %, so that a factor of
+two or a wrong sign fails.

@@ -208,3 +208,76 @@ project does about each of them.
        in reserve.
      - tests/test_area.py (the model against four built layouts); the area row in every CI
        run.
+
+Before the design closure
+-------------------------
+
+The tracking bias cell and a replica-biased dummy tail were proposed for the design closure
+(signoff/pending, gerfold:bias_cell and gerfold:dummy_tail) and given, with the requirements
+and the plan, to one more reviewer. The reviewer worked by hand and with small decks of kit
+devices and ideal sources (no extraction, no Monte Carlo) and stopped at five findings. The
+proposal then had the amplifier drive PBIAS directly, with the string's source MP and a PMOS
+copy MPN into a diode for NBIAS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 28
+     - The NMOS-input amplifier cannot pull PBIAS down to 0.30 to 0.43 V, where MP carries
+       the string's current. At slice_pos 6 its input pair keeps 23 to 105 mV of VDS, the
+       gain falls below 12, and V(X) misses REFLO by up to 19 mV (I_B 9.6 % low) at
+       ff_cold, more at 1.425 V.
+     - critical
+     - The amplifier now drives NBIAS, an NMOS gate at 0.65 to 0.70 V. NBIAS sets a tail
+       finger (MNS) into a PMOS diode (MPD), which MP copies onto the string, so the loop
+       holds V(X) at REFLO. The bleed's PBIAS is a second copy (MNSINK into MPREF) outside the
+       loop. The input pair and its loads run at 0.5 uA a side near weak inversion, which
+       keeps the pair's drains 0.15 V or more above its tail node at slice_pos 6.
+     - The loop bench prints V(X) - V(REFLO) (bias_track_mv) beside the loop gain at every
+       corner and both slice positions (doc/bias.rst). No row holds it: the amplifier's
+       systematic offset leaves up to 3.2 mV (1.6 % of the string current) on the schematic
+       at ss_cold, slice_pos 6.
+   * - 29
+     - A loop broken between the amplifier's output and a node that carries the gate load
+       leaves the driver unloaded, so the bench reads the wrong dominant pole.
+     - major
+     - The loop is broken between AMP and NBIAS, and AMP carries kit-device copies of every
+       gate that NBIAS drives in the slice (ten tails, MNS and MNSINK). The DC loop gain is
+       printed beside the phase margin.
+     - Row bias_phase_margin (60 degrees, cell bias, every corner, both slice positions). The
+       DC gain (bias_loop_db) is printed and held to no limit: 40.1 to 44.4 dB on the
+       schematic, so a 40 dB row was not added.
+   * - 30
+     - A replica that gives the dummy's offset current its own reference path adds the
+       mismatch of that path to every crossing, about 1.6 mV sigma, so sigma_i1 (met) would
+       rise to about 2.0 mV.
+     - critical
+     - The replica is not built. Its study (doc/dummy_tail.rst) takes the replica's PMOS as
+       a twin of the loop's PMOS, which does not remove the separate path. Before it is
+       built the sizer must carry the replica's devices in sigma as a term common to A, B
+       and I.
+     - Open under gerfold:dummy_tail.
+   * - 31
+     - A constant offset current is not what each crossing needs: the balancing current
+       moves by 0.5 to 0.9 % between the first and the fourth crossing, and the replica
+       stops holding above VIN of about 1.1 V.
+     - major
+     - Not built (as finding 30). The study's figures at every corner include this effect.
+     - Open under gerfold:dummy_tail.
+   * - 32
+     - One-finger references feed multi-finger tails and bleeds, and the kit model gives an
+       nf 5 tail 5.09 to 5.27 times the current of its one-finger reference over the
+       corners. The amplifier's random offset and MP against MPN give the global current
+       about 2.7 % sigma.
+     - minor
+     - Not changed. The budget takes the ratio from the gm/ID tables per unit width, which
+       do not hold the finger effect, and a common current error moves no crossing. The
+       slope and top-headroom margins do not yet carry the global current sigma.
+     - The supply and slope rows at every corner on the extracted netlist, where each finger
+       is its own device.

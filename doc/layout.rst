@@ -33,8 +33,8 @@ the blocks, then labels every port on metal at the edge of the routing area.
      - the eight 24-unit strings as one ring, each P string on the centroid of its N partner
      - 62.39 x 37.03
    * - bias
-     - the three mirror devices, each in its own ring
-     - 18.4 x 10.2
+     - the eleven devices of the tracking bias in three rings, and the RB string in one row
+     - 68.42 x 17.68
 
 Every resistor unit is one straight res_high_po_0p69 body, 4.2 um long, with li1 heads.
 Units are 0.48 um apart, the space that the rule document's poly.9 asks between a poly resistor
@@ -42,13 +42,81 @@ and other poly. Both sign-off decks accept 0.21 um, which would save about 980 u
 resistor blocks, but we keep to poly.9. The resistor blocks and the folder cores each have
 their own p+ guard ring on VSS, and the cell has an outer p+ ring.
 
+Bias block
+----------
+
+The bias block draws the tracking bias cell (circuit.bias) as one cell, named bias. All of its
+devices come from Magic's generators without rings of their own, and the block draws three rings
+round them. The PMOS row stands on the left in an n-well with an n+ ring. It holds MPREF, then
+MPD and MP as the two fingers of one diffusion with the VDD strip between them, then MPL1 and
+MPL2 in the same way. Every PMOS gate strap is joined to the left strip on met1, which makes the
+three diodes MPREF, MPD and MPL1.
+
+The NMOS ring follows. MA2 and MA1 are the two fingers of one lvt diffusion with TAIL in the
+middle, and a single-finger lvt dummy on each side has its gate and strips on VSS, so the pair
+passes the row rule of the layout check. MNS stands over MNSINK with their gate contacts facing,
+joined on li1 as NBIAS. The RB string is a resistor array of one row, X at the left end and
+REFBOT at the right, with a dummy unit at each end. Its ring shares the right side of the NMOS
+ring. MNT and MNI are turned by 90 degrees and sit in a small p+ ring above the string, with
+their gate contacts facing, joined on li1 as IBIAS. The p+ taps of the three rings touch and form
+one tap with three holes, which the layout check reports as one ring.
+
+The inner nets run on met2 tracks at fixed heights from the centre line of the PMOS row. X
+starts just inside the shortest strip that it meets, so the block raises an error when a design
+leaves a track without its strip, and also when TAIL finds no room between PD and the NBIAS pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - taken from
+   * - VDD
+     - left
+     - the n+ ring
+   * - AMP, PBIAS
+     - left
+     - the ends of their tracks
+   * - REFLO
+     - top
+     - the gate contact of MA2
+   * - NBIAS
+     - top
+     - the upper gate contact of MNS
+   * - IBIAS
+     - top
+     - the drain of MNI
+   * - REFBOT
+     - right
+     - the last head of the string
+   * - VSS
+     - bottom
+     - the p+ ring below MNSINK
+
+AMP and NBIAS are two pins. In fold_slice the top level joins them as NBIAS, and in the cell on
+its own they stay apart, so that a bench can break the loop there. ``make layout`` writes that
+cell as build/gds/bias.gds (``python3 -m layout.build DESIGN GDS --bias BIAS_GDS``) with a met2
+pin and a label for each port in its top cell.
+
+The block was first drawn and checked with ``signoff run signoff/fold_slice.toml --only drc,lvs``
+in a copy of the project, on a design file that the sizer had written before the area model knew
+the new block. DRC was clean in both cells and LVS matched 36 devices and 8 ports in bias and 318
+devices and 13 ports in fold_slice, but the slice measured 15439 um2, above the specification's
+15000 um2, because a string of 25 long units set the block's height. With this area model the
+sizer keeps the slice inside the row. The sizing now committed draws a bias block of
+80.71 x 15.20 um and a slice of 84.16 x 170.86 um (14380 um2, ``make layout`` on this
+change's designs/fold_slice.toml, recorded in tests/cases/area_fold_slice.json). The bias
+blocks of the other four designs of the area model were built and measured but not run
+through signoff.
+
 Floor plan
 ----------
 
 layout/build.py splits the blocks into rows and keeps the split with the smallest bounding
 box. Folder A is placed at the bottom and folder B, mirrored, at the top. Between them are the
-row of the two loads and the bias block, and the row of the ladder and the interpolator. The
-slice measures 101.33 x 144.86 um (14679 um2) against the specification's 15000 um2.
+rows of the loads, the bias block, the ladder and the interpolator, in the split that
+gives the smallest box. The slice measures 84.16 x 170.86 um (14380 um2) against the
+specification's 15000 um2.
 DRC, LVS and extraction pass in ``signoff run signoff/fold_slice.toml``, and each block passed
 DRC and LVS on its own in scratch runs while it was drawn.
 
@@ -102,8 +170,6 @@ The device cells are sized from the rules of the kit's Magic generator:
   multi-finger gate is spaced as if it were 0.185 um long.
 - A row cell reaches from its centre by half the finger width, the gate to poly contact space
   (0.275 um for the nfets, 0.32 um for the pfet), half a contact and the 0.1 um of npc round it.
-- A bias device adds the generator's own guard ring, 0.28 um of diffusion to tap space
-  sideways and 0.2 um of diffusion to gate space above and below.
 - A unit resistor is its length less 0.16 um, plus 2.08 um of head at each end.
 
 Every half size is rounded to the 5 nm grid, halves up, as Magic rounds them. The blocks then

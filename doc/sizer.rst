@@ -56,8 +56,9 @@ The topology is the first slice's. Twelve variables are searched.
      - note
    * - tail fingers
      - 4 to 11
-     - the tail current is the finger count times IBIAS (2 uA), since NREF and NSINK are one
-       tail finger
+     - the tail current is the finger count times the bias string's current, about 2 uA at tt
+       (the string's unit count is set from the unit length); MNS and MNSINK are one tail
+       finger
    * - tail finger width, length
      - 1 to 6 um, 1 to 8 um
      - a finger is never wider than the pair finger
@@ -251,6 +252,49 @@ predicts 1.34 mV, so the sizer cannot hold that row as a hard constraint
 The INL sum of the sized slice is 8.53 mV before the comparator (0.4 mV ladder allowance and
 8.13 mV folder term, set by error_a1 and the sigma of the direct outputs), 2.28 mV over half an
 LSB, so ``gerfold size`` refuses it and the committed file is the compromise.
+
+With the tracking bias cell
+---------------------------
+
+The tracking bias cell (doc/bias.rst) replaced the plain mirror, and the area model learned its
+block of about 1,230 um2. The reserve fell from 1,200 to 600 um2, which is kept for the dummy
+tail's replica and cascodes. ``make size`` then chose the sizing committed with the cell, and
+``signoff run`` on its build (make emit layout extract, before the commit that adds the cell)
+gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - sized slice (3437b32)
+     - with the bias cell
+   * - pair
+     - 57.96/0.82 um, 12 fingers
+     - 49.8/0.97 um
+   * - tail
+     - 5 fingers, 10 uA
+     - 4 fingers, 8.0 uA
+   * - bleed
+     - b = 1.2
+     - b = 1.0
+   * - R_L, R_int at tt
+     - 27.1 and 51.7 kOhm
+     - 34.9 and 40.2 kOhm
+   * - REFLO
+     - 0.70 V
+     - 0.69 V
+   * - area
+     - 13721 um2
+     - 14380 um2, with the bias block
+
+The errors of folds 2 and 3 (0.45 to 0.57 mV and -0.51 to -0.63 mV), the supply current
+(110.9 uA at ff_cold) and the area stay met, and the bias cell's own rows pass. The slope no
+longer follows the resistor corner, but the search traded it for bandwidth at this sizing:
+1.39 V/V at ff_hot against 1.96 V/V at the cold corners. sigma_i1 now misses (1.29 to
+1.48 mV over 40 samples) and sigma_i2 is met (1.07 to 1.19 mV). The sensitivity run of
+``gerfold check`` gives 1.17 to 1.34 mV for sigma_i1 on the new sizing, and the budget
+predicted 1.34 mV at ss_hot for both, so the two rows moved mostly with the 40-sample draw,
+which the cell's new devices changed.
 
 Out of reach
 ------------

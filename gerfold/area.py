@@ -25,8 +25,6 @@ DIFF_SURROUND = 60
 POLY_SURROUND = 80
 GATE_TO_DIFFCONT = 145
 GATE_TO_POLYCONT = {"n": 275, "p": 320}    # the pfet draw procedure overrides it
-DIFF_TAP_SPACE = 280                       # diff_spacing, taken for diffusion to tap
-DIFF_GATE_SPACE = 200
 SUB_SURROUND = 180                         # n-well round p diffusion and round the n+ ring
 MIN_EFFL = 185                             # gate length below which the finger pitch stretches
 L_DELTA = -80                              # res_high_po
@@ -47,9 +45,6 @@ STRIPE_CLEAR = 250 + 145
 PAIR_ROWS = 5
 WELL_GAP = 300         # NMOS ring to the n-well
 WELL = 180             # n-well round the n+ ring
-PIN_HALF = 300
-PBIAS_DROP = 1000      # bias PBIAS track below the device centres
-BIAS_GAP = 1000        # NMOS ring to the PMOS of the bias block
 LADDER_ASPECT = 0.8
 INTERPOLATOR_ASPECT = 1.2
 TOP_EDGE = 125         # the top cell's margin beyond its guard ring
@@ -102,15 +97,6 @@ def _row_device(device, count):
     if device.polarity == "p":
         top = max(top, gate + SUB_SURROUND)
     return SimpleNamespace(diff=_diffusion(l, count), top=top, contact_top=contact_top)
-
-
-def _ringed_device(device):
-    """A single-finger device in its own guard ring, as the bias block uses it."""
-    ring_x = _diffusion(device.l, 1) // 2 + DIFF_TAP_SPACE + DIFF_SURROUND + CONTACT // 2
-    poly = _grid(device.w / 2) + GATE_TO_POLYCONT[device.polarity] + CONTACT // 2 + POLY_SURROUND
-    ring_y = poly + DIFF_GATE_SPACE + DIFF_SURROUND + CONTACT // 2
-    outside = CONTACT // 2 + (SUB_SURROUND if device.polarity == "p" else IMPLANT)
-    return SimpleNamespace(ring_x=ring_x, half_width=ring_x + outside, half_height=ring_y + outside)
 
 
 def _unit(chosen):
@@ -173,18 +159,41 @@ def _folder(chosen):
 
 
 def _bias(chosen):
-    for prefix, device in (("bias_n", chosen.nref), ("bias_ns", chosen.nsink), ("bias_p", chosen.pref)):
-        if device.nf != 1:
-            raise AreaError(f"bias devices are drawn with one finger, {prefix} has nf {device.nf}")
-    nref, nsink, pref = (_ringed_device(d) for d in (chosen.nref, chosen.nsink, chosen.pref))
+    for name in ("nsink", "pref", "amp_in", "amp_load", "amp_tail", "amp_ref"):
+        if getattr(chosen, name).nf != 1:
+            raise AreaError(f"bias devices are drawn with one finger, {name} has nf "
+                            f"{getattr(chosen, name).nf}")
+    pref, load, amp_in, nsink = chosen.pref, chosen.amp_load, chosen.amp_in, chosen.nsink
 
-    # VSS pin over the NMOS reference ring, the sink sharing its ring side, then the PMOS
-    left = max(nref.half_width, nref.ring_x + PIN_HALF)
-    pref_x = nref.ring_x + nsink.ring_x + nsink.half_width + BIAS_GAP + pref.half_width
-    right = pref_x + max(pref.half_width, pref.ring_x + PIN_HALF)
-    top = max(d.half_height for d in (nref, nsink, pref))
-    bottom = max(top, PBIAS_DROP + PIN_HALF)
-    return left + right, top + bottom
+    def diff(device, count=1):
+        return _diffusion(_drawn(device.l), count)
+
+    def top(device, count=1):
+        return _row_device(device, count).top
+
+    def turned(device):
+        return diff(device) + 2 * IMPLANT, 2 * top(device)
+
+    # PMOS row in its n-well: MPREF, MPD and MP, MPL1 and MPL2
+    pmos = diff(pref) + mos.DIFF_GAP + diff(pref, 2) + mos.DIFF_GAP + diff(load, 2)
+    well = 2 * (mos.WELL + mos.BAND + mos.CLEAR) + pmos
+
+    # NMOS ring: the lvt pair between dummies, MNS over MNSINK
+    nmos = 2 * diff(amp_in) + diff(amp_in, 2) + 2 * mos.DIFF_GAP + mos.VT_GAP + diff(nsink)
+    ring_right = well + mos.WELL_GAP + 2 * (mos.BAND + mos.CLEAR) + nmos
+
+    # string in one row with a dummy at each end, the ring of MNT and MNI above it
+    unit = _unit(chosen)
+    string_width, string_height = _array(unit, 1, chosen.bias_units + 2)
+    tail, ref = turned(chosen.amp_tail), turned(chosen.amp_ref)
+    small = 2 * (mos.BAND + mos.CLEAR) + tail[1] + mos.NPC_GAP + ref[1]
+    width = ring_right + max(string_width - resistors.SELECT, small + IMPLANT)
+
+    height = max(2 * (mos.WELL + mos.BAND + mos.CLEAR) + max(top(pref), top(load)),
+                 2 * (IMPLANT + mos.BAND + mos.CLEAR) + max(2 * top(amp_in),
+                                                            4 * top(nsink) + mos.NPC_GAP),
+                 string_height + 2 * (mos.BAND + mos.CLEAR) + max(tail[0], ref[0]))
+    return width, _ceil10(height)
 
 
 def _sizes(chosen):

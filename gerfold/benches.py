@@ -80,22 +80,34 @@ def _seed(pin):
 # first guess at the supply, where the loads pull them. A cold start then lands anywhere inside
 # reltol, tens of microvolts on a crossing at 1e-4, so the seeded decks converge to 1e-6.
 SEEDED_RELTOL = "1e-6"
+# The bias cell's loop needs its two outputs seeded too: without them every sweep point of the
+# extracted slice went through gmin stepping, 39 s a run against 4 s (tt, slice_pos 0).
+BIAS_SEEDS = {"nbias": 0.7, "pbias": 0.35}   # V, first guesses, solved again by _seeding
+
+
+def _bias_node(net):
+    return f"xdut.{net}"
 
 
 def _node_sets(chosen):
     pins = [pin for pair in OUTPUTS.values() for pin in pair]
-    params = " ".join(f"{_seed(pin)}={_volts(chosen.vdd)}" for pin in pins)
-    sets = " ".join(f"v({pin})={{{_seed(pin)}}}" for pin in pins)
-    return [f".param {params}", f".nodeset {sets}"]
+    values = [f"{_seed(pin)}={_volts(chosen.vdd)}" for pin in pins]
+    values += [f"{_seed(net)}={_volts(value)}" for net, value in BIAS_SEEDS.items()]
+    sets = [f"v({pin})={{{_seed(pin)}}}" for pin in pins]
+    sets += [f"v({_bias_node(net)})={{{_seed(net)}}}" for net in BIAS_SEEDS]
+    return [f".param {' '.join(values)}", f".nodeset {' '.join(sets)}"]
 
 
 def _seeding():
-    """Control lines that solve the operating point and give each output pair's common mode
-    back to the node sets before the sweep."""
+    """Control lines that solve the operating point and give each output pair's common mode and
+    the bias cell's outputs back to the node sets before the sweep."""
     lines = ["op"]
     for p, n in OUTPUTS.values():
         lines.append(f"let common = (v({p}) + v({n})) / 2")
         lines += [f"alterparam {_seed(pin)} = $&common" for pin in (p, n)]
+    for net in BIAS_SEEDS:
+        lines.append(f"let level = v({_bias_node(net)})")
+        lines.append(f"alterparam {_seed(net)} = $&level")
     lines.append("reset")
     return lines
 
@@ -194,12 +206,117 @@ def ladder(chosen):
     return "\n".join(lines) + "\n"
 
 
+RAMP = 10e-6               # s, each supply or reference ramp of the start-up bench
+SETTLED = 0.01             # of the final supply current
+START_STOP = 60e-6         # s
+
+
+def startup(chosen):
+    """VDD ramps from 0 in 10 us; the references rise with it (order 0) or after it (order 1).
+
+    The figure is the time from the end of the last ramp after which the supply current stays
+    within 1 % of its value at the end of the run.
+    """
+    lines = [f"{chosen.cell} start-up bench"]
+    ramp = f"{RAMP:g}"
+    late = "{order*" + ramp + "}"
+    done = "{order*" + ramp + "+" + ramp + "}"
+    shift = f"{{slice_pos*{_volts(chosen.tap_step)}}}"
+    refhi = chosen.reflo + chosen.width
+    vin = chosen.tap_voltage(chosen.taps_a[1])
+    lines += [
+        f"XDUT {' '.join(TOP_PORTS)} {chosen.cell}",
+        f"VDD VDD 0 pwl(0 0 {ramp} {{vdd}})",
+        "VSS VSS 0 0",
+        f"VSHIFT SHIFT 0 {shift}",
+    ]
+    for name, net, value in (("VREFHI", "REFHI", refhi), ("VREFLO", "REFLO", chosen.reflo),
+                             ("VREFBOT", "REFBOT", chosen.refbot), ("VVIN", "VIN", vin)):
+        lines.append(f"{name} {net} SHIFT pwl(0 0 {late} 0 {done} {_volts(value)})")
+    lines.append(f"IBIAS VDD IBIAS {chosen.ibias:.6g}")
+    for pins in OUTPUTS.values():
+        for pin in pins:
+            lines.append(f"CL{pin} {pin} VSS {LOAD}")
+    # the end of the last ramp, as a node the control block can read
+    lines.append(f"VEND END 0 {done}")
+    lines += [
+        ".options klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 20n {START_STOP:g}",
+        "let supply = -i(VDD) - i(VREFHI)",
+        f"meas tran final avg supply from={START_STOP - 5e-6:g} to={START_STOP:g}",
+        "let off = abs(supply / final - 1)",
+        f"meas tran settled when off={SETTLED:g} cross=last",
+        "let bias_settle_us = (settled - v(end)[0]) * 1e6",
+        "let startup_idd_ua = final * 1e6",
+        "print bias_settle_us",
+        "print startup_idd_ua",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+BIAS_LOAD_DRAIN = 0.3      # V on the drains of the bench's tail copies
+
+
+def bias_loop(chosen):
+    """Loop gain of the bias cell alone, broken between AMP and NBIAS.
+
+    AMP carries copies of every gate that NBIAS drives in the slice (ten tails, MNS and MNSINK),
+    and an inductor closes the loop for the operating point only.
+    """
+    lines = ["bias loop bench",
+             "XDUT VDD VSS IBIAS REFLO REFBOT AMP NBIAS PBIAS bias",
+             "VDD VDD 0 {vdd}",
+             "VSS VSS 0 0",
+             f"VSHIFT SHIFT 0 {{slice_pos*{_volts(chosen.tap_step)}}}",
+             f"VREFLO REFLO SHIFT {_volts(chosen.reflo)}",
+             f"VREFBOT REFBOT SHIFT {_volts(chosen.refbot)}",
+             f"IBIAS VDD IBIAS {chosen.ibias:.6g}",
+             "LBREAK AMP NBIAS 1e9",
+             "CPROBE NBIAS PROBE 1",
+             "VPROBE PROBE 0 dc 0 ac 1",
+             f"VDRAIN DRAIN 0 {_volts(BIAS_LOAD_DRAIN)}"]
+    tail, sink = chosen.tail, chosen.nsink
+    for k in range(10):
+        lines.append(f"XLT{k} DRAIN AMP VSS VSS {tail.model} L={tail.l:g} W={tail.w:g} nf={tail.nf}")
+    for k in range(2):
+        lines.append(f"XLS{k} DRAIN AMP VSS VSS {sink.model} L={sink.l:g} W={sink.w:g} nf={sink.nf}")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let bias_track_mv = (v(xdut.x) - v(reflo)) * 1000",
+        "print bias_track_mv",
+        "ac dec 50 1 1g",
+        "let loop = -v(amp) / v(nbias)",
+        "let loop_db = db(loop)",
+        "let loop_deg = cph(loop) * 180 / pi",
+        "meas ac unity when loop_db=0 fall=1",
+        "meas ac unity_deg find loop_deg at=unity",
+        "let bias_pm_deg = 180 + unity_deg",
+        "let bias_loop_db = loop_db[0]",
+        "let bias_unity_khz = unity / 1e3",
+        "print bias_pm_deg",
+        "print bias_loop_db",
+        "print bias_unity_khz",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def may_fail(chosen):
     """Measures that a crossing search is allowed to miss."""
     return [f"x_{name}" for name, _, _ in crossings(chosen)]
 
 
-BENCHES = {"crossing": crossing, "bandwidth": bandwidth, "ladder": ladder}
+BENCHES = {"crossing": crossing, "bandwidth": bandwidth, "ladder": ladder, "startup": startup,
+           "bias_loop": bias_loop}
 
 
 def write(chosen, folder):

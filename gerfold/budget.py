@@ -237,7 +237,6 @@ class Slice:
         self.pair = tables.mos(chosen.pair.model, corner.name)
         self.tail = tables.mos(chosen.tail.model, corner.name)
         self.bleed = tables.mos(chosen.bleed.model, corner.name)
-        self.nref = tables.mos(chosen.nref.model, corner.name)
         self.nsink = tables.mos(chosen.nsink.model, corner.name)
         self.pref = tables.mos(chosen.pref.model, corner.name)
         unit = tables.resistor(chosen.unit_model, corner.name)
@@ -264,9 +263,19 @@ class Slice:
         return vgs
 
     def _bias(self):
+        """The bias cell with its amplifier taken as ideal, so that MP holds REFLO on the string.
+
+        MPD carries MP's current at its own VSD, MNS sets NBIAS from it, and the bleed's PBIAS
+        is MNSINK's copy in the MPREF diode.
+        """
         chosen = self.design
-        self.v_nbias = self._diode(self.nref, chosen.nref, chosen.ibias)
-        v_pbias = self.vdd - 0.6
+        v_reflo = chosen.reflo + self.slice_pos * chosen.tap_step
+        self.i_string = chosen.bias_drop / (chosen.bias_units * self.unit)
+        v_pd = self.pref.vgs_for(self.i_string / chosen.pref.w, self.vdd - v_reflo, 0.0, chosen.pref.l)
+        self.i_diode = self.pref.at("id_w", vgs=v_pd, vds=v_pd, vsb=0.0, l=chosen.pref.l) * chosen.pref.w
+        self.v_nbias = self.nsink.vgs_for(self.i_diode / chosen.nsink.w, self.vdd - v_pd, 0.0,
+                                          chosen.nsink.l)
+        v_pbias = self.vdd - v_pd
         for _ in range(40):
             i_sink = self.nsink.at("id_w", vgs=self.v_nbias, vds=v_pbias, vsb=0.0,
                                    l=chosen.nsink.l) * chosen.nsink.w
@@ -276,6 +285,10 @@ class Slice:
             v_pbias = new
         self.i_sink = i_sink
         self.v_sg = self.vdd - v_pbias
+
+        # IBIAS and the amplifier's tail at its width ratio
+        amplifier = chosen.ibias * (1 + chosen.amp_tail.w / chosen.amp_ref.w)
+        self.i_cell = amplifier + self.i_string + self.i_diode + self.i_sink
 
     def tail_current(self, vds):
         vds = min(max(vds, 0.0), self.vdd)
@@ -561,25 +574,39 @@ class Slice:
             shifts[name] = shift({a: current * sigma, b_: -current * sigma}) / slope
         shifts.update(self._ladder_shifts(pairs, shift, slope, unit_sigma))
 
-        # bias mirror: every tail, and the bleed through the sink and the PMOS reference
-        for device, mos in (("MNREF", chosen.nref), ("MNSINK", chosen.nsink), ("MPREF", chosen.pref)):
-            sigma = mismatch.vt_sigma(mos.model, mos.w, mos.l)
+        # bias cell: each device scales every tail, or every tail and bleed together
+        def scaled(tail, bleed_share):
             currents = {}
-            if device == "MNREF":
-                for folder in "ab":
-                    for _, _, node_in, node_ref, st in pairs[folder]:
-                        d_in, d_ref = self._pair_response(st, tail=st.gm_tail * sigma)
-                        currents[node_in] = currents.get(node_in, 0.0) - d_in
-                        currents[node_ref] = currents.get(node_ref, 0.0) - d_ref
-            else:
-                # a sink VT step scales the bleed down; a PMOS reference step scales it up
-                sink_gm = self.nsink.at("gm_id", vgs=self.v_nbias, vds=self.vdd - self.v_sg, vsb=0.0,
-                                        l=chosen.nsink.l)
-                share = -sink_gm * sigma if device == "MNSINK" else \
-                    self.pref.at("gm_id", vgs=self.v_sg, vds=self.v_sg, vsb=0.0, l=chosen.pref.l) * sigma
-                for node in ("ap", "an", "bp", "bn"):
-                    currents[node] = currents.get(node, 0.0) + bleed[node] * share
-            shifts[f"XBIAS/{device}"] = shift(currents) / slope
+            for folder in "ab":
+                for _, _, node_in, node_ref, st in pairs[folder]:
+                    d_in, d_ref = self._pair_response(st, tail=tail * st.i_tail)
+                    currents[node_in] = currents.get(node_in, 0.0) - d_in
+                    currents[node_ref] = currents.get(node_ref, 0.0) - d_ref
+            for node in ("ap", "an", "bp", "bn"):
+                currents[node] = currents.get(node, 0.0) + bleed[node] * bleed_share
+            return currents
+
+        g_sink = self.nsink.at("gm_id", vgs=self.v_nbias, vds=self.vdd - self.v_sg, vsb=0.0,
+                               l=chosen.nsink.l)
+        g_pref = self.pref.at("gm_id", vgs=self.v_sg, vds=self.v_sg, vsb=0.0, l=chosen.pref.l)
+        nsink_sigma = mismatch.vt_sigma(chosen.nsink.model, chosen.nsink.w, chosen.nsink.l)
+        pref_sigma = mismatch.vt_sigma(chosen.pref.model, chosen.pref.w, chosen.pref.l)
+        string_sigma = unit_sigma / math.sqrt(chosen.bias_units)
+        amp_sigma = mismatch.vt_sigma(chosen.amp_in.model, chosen.amp_in.w, chosen.amp_in.l)
+        # The loop holds MP's current, so a step in MP, MPD, MNS, the amplifier or the string
+        # moves every tail and the bleed together; MNSINK and MPREF move the bleed alone.
+        steps = {
+            "MP": (g_pref * pref_sigma,) * 2,
+            "MPD": (-g_pref * pref_sigma,) * 2,
+            "MNS": (g_sink * nsink_sigma,) * 2,
+            "MA1": (amp_sigma / chosen.bias_drop,) * 2,
+            "MA2": (-amp_sigma / chosen.bias_drop,) * 2,
+            "RB": (-string_sigma,) * 2,
+            "MNSINK": (0.0, -g_sink * nsink_sigma),
+            "MPREF": (0.0, g_pref * pref_sigma),
+        }
+        for device, (tail, bleed_share) in steps.items():
+            shifts[f"XBIAS/{device}"] = shift(scaled(tail, bleed_share)) / slope
 
         # sigma groups in mV, named as the decomposition names them
         groups = dict.fromkeys(GROUPS, 0.0)
@@ -802,7 +829,7 @@ class Slice:
         """Current from VDD and REFHI (A) at an input voltage."""
         _, pairs, _ = self.solve(vin)
         tails = sum(st.i_tail for folder in "ab" for *_, st in pairs[folder])
-        return tails + self.design.ibias + self.i_sink + self.ladder_current
+        return tails + self.i_cell + self.ladder_current
 
     def supply_peak(self, points=33):
         start, stop = benches.sweep(self.design)

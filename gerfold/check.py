@@ -72,26 +72,30 @@ def _points(table, name, corners, positions, path):
     for corner in corners:
         figures = table.get(corner)
         if figures is None:
-            raise CheckError(f"{path}: predicted.{name} has no figure at {corner}")
+            raise CheckError(f"{path}: {name} has no figure at {corner}")
         if not isinstance(figures, list) or len(figures) != len(positions):
-            raise CheckError(f"{path}: predicted.{name}.{corner} has {figures!r} where "
+            raise CheckError(f"{path}: {name}.{corner} has {figures!r} where "
                              f"{len(positions)} figures, one a slice position, belong")
         for position, figure in zip(positions, figures):
             if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
-                raise CheckError(f"{path}: predicted.{name}.{corner} holds {figure!r}, not a number")
+                raise CheckError(f"{path}: {name}.{corner} holds {figure!r}, not a number")
             found[(corner, position)] = float(figure)
     return found
 
 
-def predictions(path, chosen_spec):
-    """{row name: Prediction} of every binding row of the specification, from a design file."""
+def _read(path):
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise CheckError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path}: {error}") from None
+
+
+def predictions(path, chosen_spec):
+    """{row name: Prediction} of every binding row of the specification, from a design file."""
+    data = _read(path)
     table = data.get("predicted")
     if not isinstance(table, dict):
         raise CheckError(f"{path}: no predicted figures (run gerfold size)")
@@ -106,7 +110,7 @@ def predictions(path, chosen_spec):
         if not isinstance(entry, dict):
             raise CheckError(f"{path}: no prediction for the row {row.name}")
         positions = list(row.slice_pos or (0,))
-        values = _points(entry, row.name, chosen_spec.corners, positions, path)
+        values = _points(entry, f"predicted.{row.name}", chosen_spec.corners, positions, path)
         sense = None
         if kind == "slope":
             sense = entry.get("sense")
@@ -116,6 +120,22 @@ def predictions(path, chosen_spec):
         if kind == "error":
             limit = max(abs(v) for v in (row.low, row.high) if v is not None)
         found[row.name] = Prediction(row.name, kind, crossing, limit, sense, values)
+    return found
+
+
+def drops(path, chosen_spec):
+    """{figure: Prediction} of the load drop at every direct crossing, from a design file."""
+    table = _read(path).get("predicted_drop")
+    if not isinstance(table, dict):
+        raise CheckError(f"{path}: no predicted load drops (run gerfold size)")
+    found = {}
+    for crossing in sizer.DROP_CROSSINGS:
+        entry = table.get(crossing)
+        if not isinstance(entry, dict):
+            raise CheckError(f"{path}: no predicted load drop at {crossing}")
+        values = _points(entry, f"predicted_drop.{crossing}", chosen_spec.corners,
+                         sizer.DROP_POSITIONS, path)
+        found[f"drop_{crossing}"] = Prediction(f"drop_{crossing}", "drop", crossing, None, None, values)
     return found
 
 
@@ -170,6 +190,19 @@ def simulated(results):
     return {(corner, position): crossings for corner, position, crossings in results}
 
 
+def load_drop(row, output):
+    """VDD less the mean of an output pair (mV), from the voltages across its two load strings,
+    or None when the run has no string from VDD to a pin of the output."""
+    found = []
+    for pin in benches.OUTPUTS[output]:
+        first, second = sorted((pin.lower(), "vdd"))
+        volts = row.get(f"v:R({first},{second})")
+        if volts is None:
+            return None
+        found.append(volts if first == "vdd" else -volts)
+    return sum(found) / len(found) * 1000
+
+
 def figure(kind, crossing, terms):
     """The simulated figure of a row kind, or None when the run has none."""
     if kind == "supply":
@@ -180,6 +213,8 @@ def figure(kind, crossing, terms):
         return None
     if kind == "error":
         return row["zc_mv"] if row["found"] else None
+    if kind == "drop":
+        return load_drop(row, crossing[0]) if row["found"] else None
     return {"sigma": row["sigma"], "slope": row["slope"], "bandwidth": row["bw_mhz"]}[kind]
 
 
@@ -310,6 +345,7 @@ def settle(lines, listed, whole):
 def run(chosen, chosen_spec, design_path, netlist, corners, positions, crossings, jobs, report=None):
     """Lines of every predicted figure against ngspice, at the corners, positions and crossings."""
     found = predictions(design_path, chosen_spec)
+    found_drops = drops(design_path, chosen_spec)
     if not os.path.isfile(netlist):
         raise CheckError(f"{netlist}: no emitted netlist (run gerfold emit)")
     try:
@@ -322,6 +358,7 @@ def run(chosen, chosen_spec, design_path, netlist, corners, positions, crossings
         raise CheckError(str(error)) from None
     runs = simulated(results)
     lines = compare(found, runs)
+    lines += compare(found_drops, runs)
     lines += compare_inl(found, runs, chosen_spec)
     return lines
 

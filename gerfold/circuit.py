@@ -124,11 +124,35 @@ def interpolator(design):
     return cell
 
 
+BIAS_PORTS = ["VDD", "VSS", "IBIAS", "REFLO", "REFBOT", "AMP", "NBIAS", "PBIAS"]
+
+
 def bias(design):
-    """Plain mirror from IBIAS; the tracking bias cell replaces it later."""
-    cell = Cell("bias", ["VDD", "VSS", "IBIAS", "PBIAS"])
-    cell.devices.append(_mos("MNREF", design.nref, "IBIAS", "IBIAS", "VSS", "VSS"))
-    cell.devices.append(_mos("MNSINK", design.nsink, "PBIAS", "IBIAS", "VSS", "VSS"))
+    """Tracking bias: the amplifier sets NBIAS so that MP holds REFLO on top of a unit string
+    down to REFBOT.
+
+    AMP and NBIAS are joined one level up; they stay apart here so that a bench can break the
+    loop at the cell's pins. PBIAS for the bleed is a copy outside the loop, so that the
+    bleed's gates add no pole inside it.
+    """
+    cell = Cell("bias", list(BIAS_PORTS))
+
+    # amplifier, biased from IBIAS
+    cell.devices.append(_mos("MNI", design.amp_ref, "IBIAS", "IBIAS", "VSS", "VSS"))
+    cell.devices.append(_mos("MNT", design.amp_tail, "TAIL", "IBIAS", "VSS", "VSS"))
+    cell.devices.append(_mos("MA1", design.amp_in, "AMP", "X", "TAIL", "VSS"))
+    cell.devices.append(_mos("MA2", design.amp_in, "MIR", "REFLO", "TAIL", "VSS"))
+    cell.devices.append(_mos("MPL1", design.amp_load, "MIR", "MIR", "VDD", "VDD"))
+    cell.devices.append(_mos("MPL2", design.amp_load, "AMP", "MIR", "VDD", "VDD"))
+
+    # loop: a tail finger into a PMOS diode, copied onto the string
+    cell.devices.append(_mos("MNS", design.nsink, "PD", "NBIAS", "VSS", "VSS"))
+    cell.devices.append(_mos("MPD", design.pref, "PD", "PD", "VDD", "VDD"))
+    cell.devices.append(_mos("MP", design.pref, "X", "PD", "VDD", "VDD"))
+    _string(cell, "RB", design, "X", "REFBOT", design.bias_units)
+
+    # bleed bias
+    cell.devices.append(_mos("MNSINK", design.nsink, "PBIAS", "NBIAS", "VSS", "VSS"))
     cell.devices.append(_mos("MPREF", design.pref, "PBIAS", "PBIAS", "VDD", "VDD"))
     return cell
 
@@ -142,13 +166,14 @@ def top(design):
     for name, taps, outp, outn in (("XFA", design.taps_a, "OUTA_P", "OUTA_N"),
                                    ("XFB", design.taps_b, "OUTB_P", "OUTB_N")):
         refs = [tap_net(t) for t in taps] + [tap_net(taps[0] + design.dummy_offset)]
-        nets = ["VDD", "VSS", "VIN"] + refs + [outp, outn, "IBIAS", "PBIAS"]
+        nets = ["VDD", "VSS", "VIN"] + refs + [outp, outn, "NBIAS", "PBIAS"]
         cell.instances.append(Instance(name, "folder", nets))
 
     cell.instances.append(Instance(
         "XINT", "interpolator",
         ["OUTA_P", "OUTA_N", "OUTB_P", "OUTB_N", "OUTI_P", "OUTI_N", "VSS"]))
-    cell.instances.append(Instance("XBIAS", "bias", ["VDD", "VSS", "IBIAS", "PBIAS"]))
+    cell.instances.append(Instance(
+        "XBIAS", "bias", ["VDD", "VSS", "IBIAS", "REFLO", "REFBOT", "NBIAS", "NBIAS", "PBIAS"]))
     return cell
 
 

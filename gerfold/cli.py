@@ -6,7 +6,7 @@ import shutil
 import sys
 import tempfile
 
-from gerfold import benches, budget, check, circuit, decompose, design, orient, sizer, tables, xschem
+from gerfold import benches, budget, check, circuit, decompose, design, orient, sizer, stress, tables, xschem
 
 
 def _stage(chosen, cells, staging):
@@ -19,6 +19,14 @@ def _stage(chosen, cells, staging):
     problems = xschem.check(text, cells)
     if problems:
         raise xschem.EmitError("the xschem netlist differs from the cells\n" + "\n".join(problems[:20]))
+
+    # the bias cell on its own, for its loop bench
+    bias = [cell for cell in cells if cell.name == "bias"]
+    text = xschem.netlist(chosen.kit, os.path.join(views, "bias.sch"),
+                          os.path.join(staging, "netlist"), "bias.spice")
+    problems = xschem.check(text, bias)
+    if problems:
+        raise xschem.EmitError("the xschem netlist of bias differs from the cell\n" + "\n".join(problems[:20]))
 
     for bench in ("crossing", "bandwidth"):
         xschem.netlist(chosen.kit, os.path.join(views, f"tb_{bench}.sch"), views,
@@ -141,6 +149,17 @@ def main(argv=None):
     p.add_argument("--pending", default="signoff/pending", help="the list of open items")
     p.add_argument("-j", "--jobs", type=int, default=0, help="ngspice runs at once (all cores)")
     p.set_defaults(run=check.command)
+    p = sub.add_parser("stress", help="run the crossing bench at the stress corners, outside CI")
+    p.add_argument("--bench", default=stress.BENCH)
+    p.add_argument("--netlist", default="extracted", help="extracted, schematic or a path")
+    p.add_argument("--corners", nargs="+", choices=list(stress.CORNERS), default=list(stress.CORNERS))
+    p.add_argument("--slice-pos", nargs="+", type=int, default=list(stress.POSITIONS))
+    p.add_argument("--limits", default=stress.LIMITS)
+    p.add_argument("-j", "--jobs", type=int, default=stress.JOBS, help="ngspice runs at once, 3 at most")
+    p.add_argument("--timeout", type=float, default=stress.TIMEOUT, help="s, one run")
+    p.add_argument("--logs", help="folder that keeps each run's deck and log")
+    p.add_argument("--out", help="JSON file of the table")
+    p.set_defaults(run=stress.command)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

@@ -589,6 +589,8 @@ def slice_group(name, fold):
     match = re.fullmatch(r"R\((\w+),(\w+)\)", name)
     if match:
         ends = set(match.groups())
+        if any(end.startswith("xbias_") for end in ends):
+            return "bias"
         outputs = {pin.lower() for pins in benches.OUTPUTS.values() for pin in pins}
         ladder = re.compile(r"t\d+|tm\d+|refhi|reflo|refbot")
         if "vdd" in ends and len(ends & outputs) == 1:

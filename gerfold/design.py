@@ -60,9 +60,13 @@ class Design:
     tail: Mos
     bleed: Mos
     ibias: float
-    nref: Mos
-    nsink: Mos
-    pref: Mos
+    nsink: Mos       # one tail finger, into each PMOS diode of the bias cell
+    pref: Mos        # one bleed finger: the diodes and the string's source
+    bias_units: int  # unit resistors of the bias string, from the amplifier's input to REFBOT
+    amp_in: Mos
+    amp_load: Mos
+    amp_tail: Mos
+    amp_ref: Mos     # the IBIAS diode
 
     @property
     def tap_step(self):
@@ -74,6 +78,11 @@ class Design:
     @property
     def refbot(self):
         return self.reflo - self.extension * self.tap_step
+
+    @property
+    def bias_drop(self):
+        """The ladder difference that the bias cell holds across its string, REFLO less REFBOT."""
+        return self.extension * self.tap_step
 
     @property
     def used_taps(self):
@@ -185,9 +194,13 @@ def parse(data, path="<design>"):
         tail=_mos(_table(data, "tail"), "tail", NMOS),
         bleed=_mos(_table(data, "bleed"), "bleed", PMOS),
         ibias=float(_number(bias, "ibias", "bias", low=1e-7, high=1e-4)),
-        nref=_mos(_table(bias, "nref", "bias"), "bias.nref", NMOS),
         nsink=_mos(_table(bias, "nsink", "bias"), "bias.nsink", NMOS),
         pref=_mos(_table(bias, "pref", "bias"), "bias.pref", PMOS),
+        bias_units=_number(bias, "units", "bias", low=1, high=400, integer=True),
+        amp_in=_mos(_table(bias, "amp_in", "bias"), "bias.amp_in", NMOS),
+        amp_load=_mos(_table(bias, "amp_load", "bias"), "bias.amp_load", PMOS),
+        amp_tail=_mos(_table(bias, "amp_tail", "bias"), "bias.amp_tail", NMOS),
+        amp_ref=_mos(_table(bias, "amp_ref", "bias"), "bias.amp_ref", NMOS),
     )
 
 

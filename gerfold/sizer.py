@@ -13,8 +13,19 @@ from scipy.optimize import differential_evolution
 from gerfold import area, benches, budget, circuit, design, mismatch, spec as specs, tables
 
 UNIT_MODEL = "sky130_fd_pr__res_high_po_0p69"
-IBIAS = 2e-6               # A into the IBIAS pin, mirrored 1:1 into every tail and bleed finger
-RESERVE = 1200.0           # um2 kept for the bias cell, the dummy-tail replica and cascodes
+IBIAS = 2e-6               # A into the IBIAS pin, which biases the bias cell's amplifier
+FINGER_CURRENT = 2e-6      # A at tt in every tail and bleed finger, from the bias string
+# The bias string's length is set from the typical unit (head and sheet of res_high_po at tt, as
+# make tables finds them); the corners then follow from the tables.
+UNIT_HEAD_TT = 409.0       # Ohm
+UNIT_SHEET_TT = 345.0      # Ohm per square
+# bias cell amplifier, one finger each: 0.5 uA a side, so that the input pair and the loads sit
+# near weak inversion and leave the pair's drains above its source at slice_pos 6
+AMP_IN = ("sky130_fd_pr__nfet_01v8_lvt", 10.0, 1.0)
+AMP_LOAD = ("sky130_fd_pr__pfet_01v8", 10.0, 0.6)
+AMP_TAIL = ("sky130_fd_pr__nfet_01v8", 2.0, 2.0)
+AMP_REF = ("sky130_fd_pr__nfet_01v8", 4.0, 2.0)
+RESERVE = 600.0            # um2 kept for the dummy-tail replica and cascodes, now that the bias cell is drawn
 SIGMA_SCATTER = 1.30       # a 40-sample sigma's 99.6th percentile over the true one (finding 11)
 LADDER_ALLOWANCE = 0.4e-3  # V, the INL sum's ladder term for what the model leaves out
 HEADROOM_TARGET = 0.05     # V above VDSAT for the bottom tails, the top pair and the bleed
@@ -59,7 +70,7 @@ class SizerError(Exception):
 # SIZING VARIABLES
 @dataclasses.dataclass(frozen=True)
 class Sizing:
-    tail_fingers: int       # tail current = fingers x IBIAS
+    tail_fingers: int       # tail current = fingers x FINGER_CURRENT
     tail_finger_w: float
     tail_l: float
     pair_w: float
@@ -86,7 +97,7 @@ def pair_fingers(width):
 
 # name, low, high, whole number
 BOUNDS = (
-    ("tail_fingers", round(specs.MIN_TAIL / IBIAS), 11, True),
+    ("tail_fingers", round(specs.MIN_TAIL / FINGER_CURRENT), 11, True),
     ("tail_finger_w", 1.0, 6.0, False),
     ("tail_l", 1.0, 8.0, False),
     ("pair_w", 12.0, 80.0, False),
@@ -129,14 +140,22 @@ def vector_of(sizing):
     return [values[name] for name, *_ in BOUNDS]
 
 
+def bias_units(drop, unit_l, unit_w):
+    """Units of the bias string that carry FINGER_CURRENT at tt with drop across them."""
+    unit = UNIT_HEAD_TT + UNIT_SHEET_TT * unit_l / unit_w
+    return max(1, round(drop / (FINGER_CURRENT * unit)))
+
+
 def make_design(sizing, chosen_spec, path="<sized>"):
     segments = 2 ** (chosen_spec.resolution - 1)
+    extension = segments // 4
     tail_finger = min(sizing.tail_finger_w, sizing.pair_w / sizing.pair_nf)
+    unit_w = design.RESISTORS[UNIT_MODEL]
     return design.Design(
         path=path, kit="sky130A", cell="fold_slice", vdd=chosen_spec.supply,
         reflo=sizing.reflo, width=chosen_spec.input_range, segments=segments,
-        extension=segments // 4, taps_a=(0, 8, 16, 24), taps_b=(1, 9, 17, 25), dummy_offset=-8,
-        unit_model=UNIT_MODEL, unit_w=design.RESISTORS[UNIT_MODEL], unit_l=sizing.unit_l,
+        extension=extension, taps_a=(0, 8, 16, 24), taps_b=(1, 9, 17, 25), dummy_offset=-8,
+        unit_model=UNIT_MODEL, unit_w=unit_w, unit_l=sizing.unit_l,
         load_units=sizing.load_units, interpolator_units=sizing.interpolator_units,
         pair=design.Mos("sky130_fd_pr__nfet_01v8_lvt", sizing.pair_w, sizing.pair_l, sizing.pair_nf),
         tail=design.Mos("sky130_fd_pr__nfet_01v8", round(tail_finger * sizing.tail_fingers, 4),
@@ -145,9 +164,13 @@ def make_design(sizing, chosen_spec, path="<sized>"):
                          round(sizing.bleed_finger_w * sizing.bleed_fingers, 4), sizing.bleed_l,
                          sizing.bleed_fingers),
         ibias=IBIAS,
-        nref=design.Mos("sky130_fd_pr__nfet_01v8", tail_finger, sizing.tail_l, 1),
         nsink=design.Mos("sky130_fd_pr__nfet_01v8", tail_finger, sizing.tail_l, 1),
         pref=design.Mos("sky130_fd_pr__pfet_01v8", sizing.bleed_finger_w, sizing.bleed_l, 1),
+        bias_units=bias_units(extension * chosen_spec.input_range / segments, sizing.unit_l, unit_w),
+        amp_in=design.Mos(*AMP_IN, 1),
+        amp_load=design.Mos(*AMP_LOAD, 1),
+        amp_tail=design.Mos(*AMP_TAIL, 1),
+        amp_ref=design.Mos(*AMP_REF, 1),
     )
 
 
@@ -192,13 +215,15 @@ class Quick:
         r_int = chosen.interpolator_units * unit
         tail_finger = chosen.tail.finger_w
 
-        # bias
-        v_nb = self.tail.vgs_for(IBIAS / tail_finger, 0.5, 0.0, chosen.tail.l, 0.5)
-        v_nb = self.tail.vgs_for(IBIAS / tail_finger, v_nb, 0.0, chosen.tail.l, v_nb)
-        sink = self.tail.at("id_w", v_nb, 0.9, 0.0, chosen.tail.l) * tail_finger
+        # bias: the string's current in every tail and bleed finger
+        finger = chosen.bias_drop / (chosen.bias_units * unit)
+        v_nb = self.tail.vgs_for(finger / tail_finger, 0.5, 0.0, chosen.tail.l, 0.5)
+        v_nb = self.tail.vgs_for(finger / tail_finger, v_nb, 0.0, chosen.tail.l, v_nb)
         bleed_finger = chosen.bleed.finger_w
-        v_sg = self.bleed.vgs_for(sink / bleed_finger, 0.6, 0.0, chosen.bleed.l, 0.5)
-        v_sg = self.bleed.vgs_for(sink / bleed_finger, v_sg, 0.0, chosen.bleed.l, v_sg)
+        v_sg = self.bleed.vgs_for(finger / bleed_finger, vdd - chosen.reflo, 0.0, chosen.bleed.l, 0.5)
+        v_sg = self.bleed.vgs_for(finger / bleed_finger, vdd - chosen.reflo, 0.0, chosen.bleed.l, v_sg)
+        # IBIAS, the amplifier's tail at its width ratio, the loop's diode, the string, the sink
+        cell = IBIAS * (1 + chosen.amp_tail.w / chosen.amp_ref.w) + 3 * finger
 
         def tail(vds):
             return self.tail.at("id_w", v_nb, min(max(vds, 0.0), 1.5), 0.0,
@@ -242,7 +267,7 @@ class Quick:
         top = found[(6, 4)]
         vs_top = top["vs"] + (vin - (chosen.reflo + (chosen.taps_a[-1] + 6.5) * step))
         ladder = chosen.width / (2 * chosen.segments * unit)
-        found["supply"] = 10 * tail(vs_top) + IBIAS + sink + ladder
+        found["supply"] = 10 * tail(vs_top) + cell + ladder
         found["bleed_vsd"] = vdd - max(vout for vout in (
             vdd - max(2.0 * found[(p, 2)]["current"] - found[(p, 2)]["bleed_current"], 0.0) * r_load
             for p in (0, 6)))
@@ -805,6 +830,41 @@ def inl_budget(rows, chosen_spec):
             "limit_mv": limit * 1e3, "met": without <= limit}
 
 
+# LOAD DROP
+DROP_CROSSINGS = tuple(f"{output}{fold}" for output in "ab" for fold in range(1, 5))
+DROP_POSITIONS = (0, 6)
+
+
+def _drops_one(job):
+    chosen, folder, corner, position = job
+    model = budget.Slice(chosen, tables.load(folder), corner, position)
+    found = {}
+    for crossing in DROP_CROSSINGS:
+        output, fold = crossing[0], int(crossing[1:])
+        volts, pairs, bleed = model.solve(model.crossing(output, fold))
+        nodes = (f"{output}p", f"{output}n")
+        tail = pairs[output][fold][4].i_tail
+        found[crossing] = {"drop_mv": (model.vdd - sum(volts[node] for node in nodes) / 2) * 1000,
+                           "bleed_share": sum(bleed[node] for node in nodes) / 2 / tail}
+    return corner.name, position, found
+
+
+def load_drops(chosen, folder, corner_list, positions=DROP_POSITIONS, jobs=2):
+    """Load drop of each direct output at its crossings, from the full slice model:
+    {(corner, position): {crossing: {"drop_mv", "bleed_share"}}}.
+
+    The drop is VDD less the mean of the output pair, and the bleed share is one node's bleed
+    current over the tail current of the crossing's pair, the b of the drop relation.
+    """
+    work = [(chosen, folder, corner, position) for corner in corner_list for position in positions]
+    if jobs > 1 and len(work) > 1:
+        with multiprocessing.get_context("fork").Pool(min(jobs, len(work))) as pool:
+            results = pool.map(_drops_one, work, chunksize=1)
+    else:
+        results = [_drops_one(job) for job in work]
+    return {(name, position): found for name, position, found in results}
+
+
 # SIZING
 @dataclasses.dataclass
 class Result:
@@ -827,8 +887,16 @@ class Result:
 
     @property
     def derived(self):
-        unit = tables.load(self.folder).resistor(UNIT_MODEL, "tt").unit(self.design.unit_l)
-        return {"r_load": self.design.load_units * unit, "r_int": self.design.interpolator_units * unit}
+        chosen = self.design
+        unit = tables.load(self.folder).resistor(UNIT_MODEL, "tt").unit(chosen.unit_l)
+        finger = chosen.bias_drop / (chosen.bias_units * unit)
+        return {"r_load": chosen.load_units * unit, "r_int": chosen.interpolator_units * unit,
+                "tail_current": chosen.tail.nf * finger}
+
+    @functools.cached_property
+    def drops(self):
+        known = budget.corners(self.spec.limits_path)
+        return load_drops(self.design, self.folder, [known[name] for name in self.spec.corners])
 
     @property
     def hard_misses(self):
@@ -947,9 +1015,13 @@ def render(result, command):
     lines += _mos_table("tail", chosen.tail)
     lines += _mos_table("bleed", chosen.bleed)
     lines += ["[bias]", f"ibias = {_number(chosen.ibias)}", ""]
-    lines += _mos_table("bias.nref", chosen.nref)
+    lines[-1:] = [f"units = {chosen.bias_units}", ""]
     lines += _mos_table("bias.nsink", chosen.nsink)
     lines += _mos_table("bias.pref", chosen.pref)
+    lines += _mos_table("bias.amp_in", chosen.amp_in)
+    lines += _mos_table("bias.amp_load", chosen.amp_load)
+    lines += _mos_table("bias.amp_tail", chosen.amp_tail)
+    lines += _mos_table("bias.amp_ref", chosen.amp_ref)
 
     # derived values at tt, for reading
     derived = result.derived
@@ -957,7 +1029,7 @@ def render(result, command):
               f"r_load_ohm = {_number(derived['r_load'])}           # at tt",
               f"r_int_ohm = {_number(derived['r_int'])}",
               f"bleed_ratio = {_number(chosen.bleed.nf / chosen.tail.nf)}          # bleed over tail current",
-              f"tail_current_a = {_number(chosen.tail.nf * chosen.ibias)}",
+              f"tail_current_a = {_number(derived['tail_current'])}",
               f"area_um2 = {_number(area.area(chosen).area)}",
               f"area_reserve_um2 = {_number(RESERVE)}",
               f"feasible = {'true' if not result.misses else 'false'}",
@@ -996,7 +1068,22 @@ def render(result, command):
             lines.append(f"{corner} = [{', '.join(_number(figure) for _, figure, _ in points)}]")
             lines.append(f"{corner}_margin = [{', '.join(_number(m) for _, _, m in points)}]")
         lines.append("")
+    lines += drop_tables(result.drops, result.spec.corners)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def drop_tables(drops, corners):
+    """The [predicted_drop.*] tables of the design file, one list per corner over DROP_POSITIONS."""
+    lines = ["# load drop at each direct crossing, VDD less the mean of the output pair, and the",
+             "# bleed as one node's current over the tail current of the crossing's pair", ""]
+    for crossing in DROP_CROSSINGS:
+        lines += [f"[predicted_drop.{crossing}]", 'unit = "mV"']
+        for corner in corners:
+            points = [drops[(corner, position)][crossing] for position in DROP_POSITIONS]
+            lines.append(f"{corner} = [{', '.join(_number(p['drop_mv']) for p in points)}]")
+            lines.append(f"{corner}_bleed = [{', '.join(_number(p['bleed_share']) for p in points)}]")
+        lines.append("")
+    return lines
 
 
 # REPORT
@@ -1010,7 +1097,8 @@ FAMILY_ROWS = {"slope": "slope_*", "sigma": "sigma_*", "bandwidth": "bandwidth_*
 def report_lines(result):
     lines = []
     chosen = result.design
-    lines.append(f"sized in {result.seconds:.0f} s: tail {chosen.tail.nf} x {chosen.ibias * 1e6:g} uA, "
+    lines.append(f"sized in {result.seconds:.0f} s: tail {chosen.tail.nf} x "
+                 f"{result.derived['tail_current'] / chosen.tail.nf * 1e6:.3g} uA, "
                  f"pair {chosen.pair.w:g}/{chosen.pair.l:g} um, R_L {result.derived['r_load'] / 1e3:.1f} kOhm, "
                  f"R_int {result.derived['r_int'] / 1e3:.1f} kOhm, bleed {chosen.bleed.nf / chosen.tail.nf:.2f}, "
                  f"REFLO {chosen.reflo:g} V, {area.area(chosen).area:.0f} um2")

@@ -28,7 +28,7 @@ KIT_PINS = {
 OUTPUTS = {
     "folder": {"OUTP", "OUTN"},
     "interpolator": {"IP", "IN"},
-    "bias": {"PBIAS"},
+    "bias": {"AMP", "PBIAS"},
 }
 SUPPLIES = {"VDD", "VSS"}
 

@@ -7,6 +7,10 @@ import klayout.db as db
 from gerfold import circuit, design
 from layout import route
 
+# met2 pin and label layers, for a block written on its own
+MET2_PIN = (69, 16)
+MET2_LABEL = (69, 5)
+
 GAP = 2000         # between block bounding boxes
 RING_GAP = 1000    # from the blocks to the guard ring
 RING = 600
@@ -132,11 +136,28 @@ def build(layout, chosen, blocks):
     return top
 
 
+def bias_alone(chosen, devices, gds):
+    """The bias block as a cell of its own, every port labelled on its met2 pin."""
+    from layout import mos
+    layout = db.Layout()
+    layout.dbu = 0.001
+    block = mos.bias_block(layout, chosen, devices)
+    for net in circuit.BIAS_PORTS:
+        pin = block.box(net)
+        block.cell.shapes(layout.layer(*MET2_PIN)).insert(pin)
+        block.cell.shapes(layout.layer(*MET2_LABEL)).insert(db.Text(net, pin.center().x, pin.center().y))
+    saving = db.SaveLayoutOptions()
+    saving.select_cell(block.cell.cell_index())
+    layout.write(gds, saving)
+    return block.cell.dbbox()
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the fold_slice layout.")
     parser.add_argument("design")
     parser.add_argument("gds")
     parser.add_argument("--devices", default=os.environ.get("GERFOLD_DEVICES", "build/layout/devices"))
+    parser.add_argument("--bias", metavar="GDS", help="also write the bias cell on its own")
     options = parser.parse_args()
 
     started = time.time()
@@ -156,6 +177,11 @@ def main():
     box = top.dbbox()
     print(f"{options.gds}: {top.name} {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2, {time.time() - started:.0f} s")
+
+    if options.bias:
+        os.makedirs(os.path.dirname(os.path.abspath(options.bias)), exist_ok=True)
+        box = bias_alone(chosen, devices, options.bias)
+        print(f"{options.bias}: bias {box.width():.2f} x {box.height():.2f} um")
 
 
 if __name__ == "__main__":

@@ -148,10 +148,16 @@ def test_odd_finger_count_refused(chosen, field):
         area.area(_with(chosen, field, nf=9))
 
 
-@pytest.mark.parametrize("field", ["nref", "nsink", "pref"])
+@pytest.mark.parametrize("field", ["nsink", "pref", "amp_in", "amp_load", "amp_tail", "amp_ref"])
 def test_bias_fingers_refused(chosen, field):
-    with pytest.raises(area.AreaError, match="has nf 2"):
+    with pytest.raises(area.AreaError, match=f"{field} has nf 2"):
         area.blocks(_with(chosen, field, nf=2))
+
+
+def test_bias_grows_with_string_units(chosen):
+    widths = [area.blocks(dataclasses.replace(chosen, bias_units=units))["XBIAS_0"].width
+              for units in (20, 40, 41, 80)]
+    assert widths == sorted(widths) and widths[0] < widths[-1]
 
 
 def test_missing_or_garbled_design(tmp_path):
@@ -213,10 +219,7 @@ def test_generator_rules_match_kit():
     assert round(float(rules["poly_surround"]) * 1000) == area.POLY_SURROUND
     assert round(float(rules["gate_to_diffcont"]) * 1000) == area.GATE_TO_DIFFCONT
     assert round(float(rules["gate_to_polycont"]) * 1000) == area.GATE_TO_POLYCONT["n"]
-    assert round(float(rules["diff_spacing"]) * 1000) == area.DIFF_TAP_SPACE
-    assert round(float(rules["diff_gate_space"]) * 1000) == area.DIFF_GATE_SPACE
     assert round(float(rules["sub_surround"]) * 1000) == area.SUB_SURROUND
-    assert "diff_tap_space" not in rules
 
     pfet = _procedure(tcl, "sky130_fd_pr__pfet_01v8_draw")
     assert _setting(pfet, "gate_to_polycont") == area.GATE_TO_POLYCONT["p"]
@@ -224,7 +227,6 @@ def test_generator_rules_match_kit():
                  "sky130_fd_pr__pfet_01v8_draw"):
         body = _procedure(tcl, name)
         assert _setting(body, "min_effl") == area.MIN_EFFL
-        assert "diff_tap_space" not in body
     for model in design.RESISTORS:
         body = _procedure(tcl, f"{model}_draw")
         assert _setting(body, "l_delta") == area.L_DELTA

@@ -69,9 +69,10 @@ def test_configuration_lists_the_same_searches(chosen):
         assert sorted(entries[name]["may_fail"]) == sorted(benches.may_fail(chosen)), name
 
 
-def test_write_gives_three_decks(chosen, tmp_path):
+def test_write_gives_every_deck(chosen, tmp_path):
     paths = benches.write(chosen, str(tmp_path / "benches"))
-    assert sorted(p.rsplit("/", 1)[1] for p in paths) == ["bandwidth.sp", "crossing.sp", "ladder.sp"]
+    assert sorted(p.rsplit("/", 1)[1] for p in paths) == ["bandwidth.sp", "bias_loop.sp", "crossing.sp",
+                                                         "ladder.sp", "startup.sp"]
 
 
 # STARTING GUESS OF THE SWEEPS
@@ -79,27 +80,33 @@ def test_write_gives_three_decks(chosen, tmp_path):
 def test_sweep_is_seeded_from_its_own_operating_point(chosen, make):
     text = make(chosen)
     pins = [pin for pair in benches.OUTPUTS.values() for pin in pair]
-    sets = dict(re.findall(r"v\((\w+)\)=\{(\w+)\}", re.search(r"^\.nodeset (.*)$", text, re.M).group(1)))
-    assert sorted(sets) == sorted(pins)
+    bias = ["xdut.nbias", "xdut.pbias"]
+    sets = dict(re.findall(r"v\(([\w.]+)\)=\{(\w+)\}", re.search(r"^\.nodeset (.*)$", text, re.M).group(1)))
+    assert sorted(sets) == sorted(pins + bias)
     first = dict(re.findall(r"(\w+)=([\d.]+)", re.search(r"^\.param (seed.*)$", text, re.M).group(1)))
     assert {float(first[sets[pin]]) for pin in pins} == {chosen.vdd}
+    assert [float(first[sets[net]]) for net in bias] == [0.7, 0.35]
     assert re.search(r"^\.options klu reltol=1e-6$", text, re.M)
 
-    # op, every seed from its own pair's common mode, reset, then the sweep
+    # op, every seed from its own pair's common mode or its own bias node, reset, then the sweep
     control = text[text.index(".control"):].splitlines()
     op, reset, sweep = control.index("op"), control.index("reset"), control.index(
         next(line for line in control if line.startswith("dc VVIN")))
     assert op < reset < sweep
     given = {}
-    common = None
+    source = None
     for line in control[op + 1:reset]:
-        if line.startswith("let common"):
-            common = tuple(sorted(re.findall(r"v\((\w+)\)", line)))
+        if line.startswith("let "):
+            source = tuple(sorted(re.findall(r"v\(([\w.]+)\)", line)))
+            name = re.match(r"let (\w+) =", line).group(1)
         else:
-            given[re.match(r"alterparam (\w+) = \$&common$", line).group(1)] = common
+            seed = re.match(rf"alterparam (\w+) = \$&{name}$", line).group(1)
+            given[seed] = source
     for pair in benches.OUTPUTS.values():
         for pin in pair:
             assert given[sets[pin]] == tuple(sorted(pair))
+    for net in bias:
+        assert given[sets[net]] == (net,)
 
 
 def test_ladder_is_not_seeded(chosen):
@@ -130,7 +137,9 @@ def stand_in(zeros, series=None, draw=None):
                      f" * tanh((V(VIN) - V(REFLO) + {design.load(DESIGN).reflo} - {zero}) / {SPREAD})")
         lines.append(f"R{n} {n} VSS 1")
         lines.append(f"I{n} VSS {n} 0.75")
-    lines += ["RIB IBIAS VSS 1meg", "RHI REFHI VSS 100k", ".ends"]
+    # the bias nets that the benches seed, held by resistors of their own
+    lines += ["RIB IBIAS VSS 1meg", "RHI REFHI VSS 100k", "RNB NBIAS VSS 1meg", "RPB PBIAS VSS 1meg",
+              ".ends"]
     return "\n".join(lines)
 
 
@@ -211,3 +220,26 @@ def test_bandwidth_of_a_known_pole(chosen, tmp_path):
     assert values["bw_b1_mhz"] == pytest.approx(pole, rel=0.02)
     # taken at the ideal position where no crossing was found
     assert values["bw_i1_mhz"] == pytest.approx(pole, rel=0.02)
+
+
+# BIAS CELL BENCHES
+def test_startup_ramps_the_supply_and_then_the_references(chosen):
+    text = benches.startup(chosen)
+    assert "VDD VDD 0 pwl(0 0 1e-05 {vdd})" in text
+    for name in ("VREFHI", "VREFLO", "VREFBOT", "VVIN"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        assert "pwl(0 0 {order*1e-05} 0 {order*1e-05+1e-05}" in line
+    assert "VEND END 0 {order*1e-05+1e-05}" in text
+    assert "let bias_settle_us = (settled - v(end)[0]) * 1e6" in text
+
+
+def test_bias_loop_loads_the_amplifier_with_every_nbias_gate(chosen):
+    text = benches.bias_loop(chosen)
+    lines = text.splitlines()
+    assert "LBREAK AMP NBIAS 1e9" in lines
+    tails = [line for line in lines if line.startswith("XLT")]
+    sinks = [line for line in lines if line.startswith("XLS")]
+    assert len(tails) == 10 and len(sinks) == 2
+    assert all(line.split()[2] == "AMP" for line in tails + sinks)
+    assert f"W={chosen.tail.w:g}" in tails[0] and f"nf={chosen.tail.nf}" in tails[0]
+    assert "XDUT VDD VSS IBIAS REFLO REFBOT AMP NBIAS PBIAS bias" in lines

@@ -195,8 +195,15 @@ def test_supply_is_the_sum_of_its_parts(chosen, tt_slice):
     _, pairs, _ = tt_slice.solve(x)
     tails = sum(st.i_tail for folder in "ab" for *_, st in pairs[folder])
     ladder = 0.8 / (64 * tt_slice.unit)
-    assert tt_slice.supply(x) == pytest.approx(tails + 2e-6 + tt_slice.i_sink + ladder, rel=1e-9)
+    # IBIAS, the amplifier's tail at half of it, and the loop's diode, string and bleed sink
+    cell = 2e-6 * 1.5 + tt_slice.i_diode + tt_slice.i_string + tt_slice.i_sink
+    assert tt_slice.supply(x) == pytest.approx(tails + cell + ladder, rel=1e-9)
     assert tt_slice.supply_peak() >= tt_slice.supply(x) - 1e-12
+
+
+def test_string_current_follows_the_unit_resistor(chosen, tt_slice):
+    # the bias string holds one fold of the ladder, 8 x 25 mV, across its units
+    assert tt_slice.i_string == pytest.approx(0.2 / (chosen.bias_units * tt_slice.unit), rel=1e-12)
 
 
 def test_systematic_parts_add_up(a2):

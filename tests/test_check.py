@@ -125,7 +125,7 @@ def test_the_committed_design_predicts_every_binding_row(chosen_spec):
     assert sorted(found) == sorted(binding)
     assert found["slope_a2"].sense == -1 and found["slope_a1"].sense == 1
     assert len(found["error_a1"].values) == 10
-    assert found["error_a1"].values[("ss_cold", 0)] == pytest.approx(-2.68528)
+    assert found["error_a1"].values[("ss_cold", 0)] == pytest.approx(-2.49916)
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -127,7 +127,8 @@ def test_slice_netlists_give_the_same_devices_and_strings(built):
     schematic = decompose.prepare(SCHEMATIC, SCHEMATIC, built)
     extracted = decompose.prepare(EXTRACTED, SCHEMATIC, built)
     assert list(extracted.devices) == list(schematic.devices)
-    assert len(schematic.devices) == 37
+    # seventeen devices in each folder, eleven in the bias cell
+    assert len(schematic.devices) == 45
     for name, device in schematic.devices.items():
         assert extracted.devices[name].width == pytest.approx(device.width), name
     assert extracted.devices["XFA/MI2"].gate == "vin"
@@ -139,6 +140,7 @@ def test_slice_netlists_give_the_same_devices_and_strings(built):
     assert counts["R(outa_p,vdd)"] == built.load_units
     assert counts["R(outa_n,outb_p)"] == 2 * built.interpolator_units
     assert counts["R(t0,t1)"] == 2
+    assert counts["R(refbot,xbias_x)"] == built.bias_units
 
 
 def test_every_slice_device_has_a_group(built):

@@ -30,6 +30,20 @@ def _figures(**changes):
 
 
 # SIZING VARIABLES
+@pytest.mark.parametrize("unit_l, units", [(4.11, 41), (2.0, 71), (10.0, 18)])
+def test_bias_string_carries_one_finger_current(unit_l, units):
+    # by hand: 0.2 V over 2 uA is 100 kOhm, in units of 409 Ohm plus 345 Ohm a square at tt
+    unit = 409.0 + 345.0 * unit_l / 0.69
+    assert round(100e3 / unit) == units
+    assert sizer.bias_units(0.2, unit_l, 0.69) == units
+
+
+def test_bias_string_length_rounds_to_the_nearer_unit():
+    unit = sizer.UNIT_HEAD_TT + sizer.UNIT_SHEET_TT * 4.11 / 0.69
+    assert sizer.bias_units(40.49 * sizer.FINGER_CURRENT * unit, 4.11, 0.69) == 40
+    assert sizer.bias_units(40.51 * sizer.FINGER_CURRENT * unit, 4.11, 0.69) == 41
+
+
 def test_every_drawn_pair_finger_is_on_the_grid_and_inside_the_generator_limits():
     rng = random.Random(7)
     for _ in range(500):
@@ -44,8 +58,7 @@ def test_every_drawn_pair_finger_is_on_the_grid_and_inside_the_generator_limits(
 
 def test_design_mirrors_one_tail_finger(product):
     chosen = sizer.make_design(sizer.HAND, product)
-    assert chosen.tail.nf * chosen.ibias == pytest.approx(14e-6)
-    assert (chosen.nref.w, chosen.nref.l) == (chosen.tail.finger_w, chosen.tail.l)
+    assert (chosen.nsink.w, chosen.nsink.l) == (chosen.tail.finger_w, chosen.tail.l)
     assert (chosen.pref.w, chosen.pref.l) == (chosen.bleed.finger_w, chosen.bleed.l)
     wide = dataclasses.replace(sizer.HAND, tail_finger_w=6.0, pair_w=30.0, pair_nf=10)
     assert sizer.make_design(wide, product).tail.finger_w == pytest.approx(3.0)
@@ -54,7 +67,8 @@ def test_design_mirrors_one_tail_finger(product):
 def test_hand_sizes_give_the_first_slice(product):
     first = design.load(str(CASES / "first_slice.toml"))
     chosen = sizer.make_design(sizer.HAND, product)
-    for part in ("pair", "tail", "bleed", "nref", "nsink", "pref"):
+    for part in ("pair", "tail", "bleed", "nsink", "pref", "bias_units", "amp_in", "amp_load", "amp_tail",
+                 "amp_ref"):
         assert getattr(chosen, part) == getattr(first, part), part
     assert (chosen.reflo, chosen.unit_l, chosen.load_units, chosen.interpolator_units) == \
         (first.reflo, first.unit_l, first.load_units, first.interpolator_units)
@@ -280,7 +294,7 @@ def _search(product, monkeypatch, figures):
 
 @pytest.mark.parametrize("changes, hard", [
     ({"supply": 193.9}, ()), ({"supply": 194.1}, ("supply_current",)),
-    ({"area": 13799.0}, ()), ({"area": 13801.0}, ("area",)),
+    ({"area": 14399.0}, ()), ({"area": 14401.0}, ("area",)),
     ({"error_hard": 0.849}, ()), ({"error_hard": 0.851}, ("error",)),
     ({"layout": ("pair finger 2.9 um is below 3.0 um",)}, ("layout",)),
 ])

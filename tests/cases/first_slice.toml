@@ -50,12 +50,7 @@ nf = 10
 
 [bias]
 ibias = 2.0e-6            # A, into the IBIAS pin
-
-[bias.nref]
-model = "sky130_fd_pr__nfet_01v8"
-w = 4.0
-l = 4.0
-nf = 1
+units = 40
 
 [bias.nsink]
 model = "sky130_fd_pr__nfet_01v8"
@@ -68,3 +63,27 @@ model = "sky130_fd_pr__pfet_01v8"
 w = 8.0
 l = 4.0
 nf = 1
+[bias.amp_in]
+model = "sky130_fd_pr__nfet_01v8_lvt"
+w = 10
+l = 1
+nf = 1
+
+[bias.amp_load]
+model = "sky130_fd_pr__pfet_01v8"
+w = 10
+l = 0.6
+nf = 1
+
+[bias.amp_tail]
+model = "sky130_fd_pr__nfet_01v8"
+w = 2
+l = 2
+nf = 1
+
+[bias.amp_ref]
+model = "sky130_fd_pr__nfet_01v8"
+w = 4
+l = 2
+nf = 1
+

@@ -1,10 +1,12 @@
 # gerfold
 
-gerfold sizes the fine front end of a 6-bit folding and interpolating ADC on the SKY130 process and proves each sizing on a laid-out block. The block is fold_slice: two 4-times folders of cross-coupled nfet_01v8_lvt pairs with res_high_po loads, the reference ladder with its extension below REFLO, a ring-closed resistive interpolator that gives a third output between the two folders, and a bias mirror, at a 1.5 V supply. The architecture follows Design of a CMOS 6-bit Folding and Interpolating Analog to Digital Converter (Chapters 1 and 2).
+gerfold sizes the fine front end of a 6-bit folding and interpolating ADC on the SKY130 process and proves each sizing on a laid-out block. The block is fold_slice: two 4-times folders of cross-coupled nfet_01v8_lvt pairs with res_high_po loads, the reference ladder with its extension below REFLO, a ring-closed resistive interpolator that gives a third output between the two folders, and a tracking bias cell that holds one fold of the ladder across a string of the same resistor units, so that every tail current times the load stays the same over the corners (doc/bias.rst), at a 1.5 V supply. The architecture follows Design of a CMOS 6-bit Folding and Interpolating Analog to Digital Converter (Chapters 1 and 2).
 
 From a design file (designs/fold_slice.toml) gerfold writes xschem schematics and symbols of every cell and of two testbenches into build/xschem/, netlists them with xschem in batch mode (build/netlist/fold_slice.spice is the LVS schematic) and writes the ngspice decks that signoff runs. The layout is built from Magic's sky130 device generators, placed and wired in klayout.db. `gerfold size` writes that design file from the converter's specification (specs/fold_slice.toml): it searches the sizes over the budget equations and the gm/ID tables, holds the rows that the first slice met, and names the rows it misses (doc/sizer.rst). The first slice's hand sizes are kept in tests/cases/first_slice.toml. signoff/pending lists every open part.
 
 `make extract` runs `signoff extract` and then `python3 -m gerfold orient`, which turns every MOS finger of Magic's netlist to the drain and source of the schematic. signoff/fold_slice.toml names that netlist as the extracted one, so signoff checks it against the schematic and simulates every row on it. doc/benches.rst gives the reason, a fivefold slower dc sweep with half of the fingers reversed.
+
+`make layout` also writes the bias cell on its own (build/gds/bias.gds, from the same block that the slice places), which signoff checks and extracts as a second cell for the bias cell's loop bench.
 
 `make check-layout` checks the guard rings and the pair row dummies of the built GDS with a KLayout script of our own (doc/layout.rst). It is not a design rule check; DRC, LVS and extraction are signoff's.
 
@@ -46,6 +48,8 @@ The whole CI job, including the installs, is `bash .ci/run`. It also runs `make 
 `make size` runs `python3 -m gerfold size --compromise`, which sizes the slice from specs/fold_slice.toml over those tables and writes designs/fold_slice.toml with every row's predicted figure and margin, the INL sum and the rows it misses. Without `--compromise` it writes nothing and exits with 1 when a row or the INL sum is missed. doc/sizer.rst describes the search and gives the sized slice's figures beside signoff's.
 
 `python3 -m gerfold check` holds every figure that the design file predicts to ngspice on the emitted netlist, at every corner and slice position: crossing errors within a quarter of their limit and of the same sign, signed slopes, sigma from a sensitivity run, bandwidth and supply current within 25 %, and the terms of the INL sum. It loads the netlist with the wiring and drain diffusions that the sizer assumed. A miss fails it unless signoff/pending lists it under gerfold:check (doc/check.rst).
+
+`python3 -m gerfold stress` runs the crossing bench on the extracted netlist at the stress corners that the specification's ranges allow (1.425 V with the opposite resistor corner, and the skewed sf and fs corners) and marks every figure against the locked limits. It is run by hand, outside CI, and doc/stress.rst records its last run.
 
 `python3 -m gerfold budget` evaluates the budget equations of the slice from those tables at the chosen corners, slice positions and crossings, loading the output nodes with the wiring and drain diffusions of the last extracted netlist when there is one. With `--against` it holds every term to a decomposition run and prints the misses. `python3 -m gerfold decompose` is that decomposition: it takes each crossing apart by device on the schematic or extracted netlist, with ngspice. doc/budget.rst gives both, with the recorded agreement. CI runs the decomposition on the emitted schematic at tt.
 

@@ -59,7 +59,8 @@ as its device section with the passive files of the corner in place of the nomin
 The tests hold each stress corner's includes to the kit's own device section with its
 passive files changed in the same way.
 
-To check the assembly, the same deck was run by hand at two locked corners at slice_pos 0.
+To check the assembly, the same deck was run by hand at two locked corners at slice_pos 0, on
+the slice of commit 955a714.
 At ss_hot it gave -2.279, -2.125, -1.945 and -1.576 mV at a1, i1, b1 and a4, and at ff_hot
 slopes of 1.45 to 1.65 V/V. The open items record -2.28, -2.13, -1.95 and -1.58 mV and 1.45 to
 1.66 V/V from signoff on the same slice.
@@ -67,10 +68,11 @@ slopes of 1.45 to 1.65 V/V. The open items record -2.28, -2.13, -1.95 and -1.58 
 Results
 -------
 
-Every run finished without an ngspice error, every line of its log was read, and all twelve
-crossings were found at every corner and position. The table gives the worst figure of each
-row family, the one nearest to or furthest past its limit. The limits are -1 to 1 mV for an
-error, 3.0 V/V at least for a slope and 200 uA at most for the supply.
+The slice with the tracking bias cell was run at commit 6de110c. Every run finished without an
+ngspice error, every line of its log was read, and all twelve crossings were found at every
+corner and position. The table gives the worst figure of each row family, the one nearest to or
+furthest past its limit, and the number of its figures past the limit. The limits are -1 to
+1 mV for an error, 3.0 V/V at least for a slope and 200 uA at most for the supply.
 
 .. list-table::
    :header-rows: 1
@@ -84,112 +86,112 @@ error, 3.0 V/V at least for a slope and 200 uA at most for the supply.
      - supply (uA)
    * - ss_cold_low_r
      - 0
-     - a1, -2.22
-     - fold 1
-     - i1, 1.71
+     - a1, -2.99
+     - 3
+     - i1, 1.69
      - 12
-     - 110.5
+     - 113.9
    * - ss_cold_low_r
      - 6
-     - i1, -1.23
-     - fold 1
-     - i1, 1.76
+     - a1, -1.26
+     - 3
+     - i1, 1.77
      - 12
-     - 110.9
+     - 114.0
    * - ff_hot_high_r
      - 0
-     - a1, -1.76
-     - folds 1 and 4
-     - i1, 1.92
+     - a1, -1.73
+     - 6
+     - i1, 1.43
      - 12
-     - 109.0
+     - 81.5
    * - ff_hot_high_r
      - 6
-     - i4, -3.06
-     - folds 1 and 4
-     - b4, 0.72
+     - i4, -2.91
+     - 6
+     - b4, 0.57
      - 12
-     - 109.3
+     - 81.9
    * - sf
      - 0
-     - a1, -1.57
-     - fold 1
-     - i1, 1.94
+     - a1, -1.65
+     - 3
+     - i1, 1.66
      - 12
-     - 109.9
+     - 95.6
    * - sf
      - 6
-     - i1, -1.18
-     - fold 1
-     - i1, 1.98
+     - i1, -1.21
+     - 3
+     - i1, 1.70
      - 12
-     - 110.3
+     - 95.9
    * - fs
      - 0
-     - a1, -2.35
-     - fold 1
-     - i1, 1.89
+     - a1, -2.54
+     - 3
+     - i1, 1.62
      - 12
-     - 109.5
+     - 95.3
    * - fs
      - 6
-     - i1, -1.26
-     - fold 1
-     - i1, 1.96
+     - a1, -1.30
+     - 3
+     - i1, 1.69
      - 12
-     - 109.9
+     - 95.8
 
-A fold missed means that its three crossings (a, i and b) all lie outside 1 mV. The errors of
-folds 2 and 3 stay between -0.59 and 0.54 mV at every point, and the supply current stays near
-110 uA, far inside its row.
+The errors of folds 2 and 3 stay inside -0.62 to 0.54 mV at every point. The supply current
+follows the resistors as the bias cell intends: 81.5 uA with high resistors at 85 C and
+114 uA with low resistors at 0 C, against 109 to 111 uA at every stress corner with the plain
+mirror of the earlier run.
 
 Where the slice stops working
 -----------------------------
 
 The slice stops working at ff_hot_high_r, slice_pos 6, in its top fold. There the slopes fall
-to 1.09 V/V at a4, 0.90 V/V at i4 and 0.72 V/V at b4, against 1.96 to 2.05 V/V in folds 1 to 3
-of the same run, and the top errors grow to -1.63 mV at a4, -1.81 mV at b4 and -3.06 mV at
-i4. The crossings are still found. At slice_pos 0 of the same corner the top fold keeps its
-slope (2.08 to 2.13 V/V) but its errors miss at -1.54 to -1.69 mV.
+to 0.83 V/V at a4, 0.70 V/V at i4 and 0.57 V/V at b4, against 1.43 to 1.59 V/V in the top fold
+at slice_pos 0 of the same corner, and the top errors grow to -1.58 mV at a4, -1.77 mV at b4
+and -2.91 mV at i4. The crossings are still found. This is finding 13 of the design review.
+The tracking bias holds I R_L, so the load drop does not grow with the high resistors, but the
+75 mV taken from the supply still comes off the top pair's drain voltage, and the sizer holds
+that headroom at the locked corners only, at 1.5 V. The case is listed in signoff/pending
+(gerfold:stress:ff_hot_high_r).
 
-This is finding 13 of the design review, where the reviewers' runs gave 0.4 to 1.65 V/V. As the
-review expected, the high resistors and the 75 mV taken from the top headroom leave the top
-pair too little drain voltage at slice_pos 6. As a check of the cause, the same corner was run
-by hand at 1.5 V. The top slopes were then 1.92 to 2.05 V/V and the top errors -1.51 to
--1.83 mV, so the supply step alone turns the top fold from a miss in error into a collapse.
+The other misses are those of the locked corners: the errors of fold 1 (the bottom dummy's tail,
+doc/dummy_tail.rst), the slopes at every corner, and the top errors at the hot corners
+(doc/top_end.rst). They are listed as gerfold:stress:corners beside their locked rows.
 
-ss_cold_low_r has the lowest gain of the stress corners (1.71 to 1.91 V/V), because low
-resistors under a fixed IBIAS give a small load drop. The skewed corners sit between the two,
-and fs gives the largest fold 1 error (-2.35 mV at slice_pos 0).
+Before the bias cell
+--------------------
 
-The other misses are those of the locked corners. The slope rows miss at every corner, and the
-errors of fold 1 miss because the bottom dummy's tail follows VIN. Both are on the open items,
-the slope until the tracking bias cell is built, the fold 1 error until the dummy's tail is
-replica biased.
+The first run of the command, on the plain mirror at commit 955a714, found the same collapse at
+ff_hot_high_r, slice_pos 6 (top slopes 0.72 to 1.09 V/V, i4 at -3.06 mV), a fold-1 error of
+-2.35 mV at fs, and every supply current near 110 uA. A hand run of that corner at 1.5 V gave top
+slopes of 1.92 to 2.05 V/V, so the 75 mV supply step alone turns the top fold from a miss in
+error into a collapse.
 
 Not run
 -------
 
-Only the crossing bench was run. Bandwidth, sigma and the bias bench were not run at the stress
-corners. The emitted schematic netlist was not run at the stress corners; the tests run it once,
-at sf and slice_pos 0, and hold only that every figure is printed. The slice is biased by a
-plain mirror from an ideal 2 uA IBIAS, so its slopes follow the resistor corner. It will be run
-again at these corners after the tracking bias cell lands.
+Only the crossing bench was run. Bandwidth, sigma and the bias benches were not run at the
+stress corners. The emitted schematic netlist was not run at the stress corners; the tests run
+it once, at sf and slice_pos 0, and hold only that every figure is printed.
 
 Run
 ---
 
-The build folder as it stood at commit 955a714 (build/benches, build/extracted and build/netlist) was copied
-into a run folder, so that nothing under build/ was written, and the command of this change was
-run on the copies on three cores. The eight runs took 2.9 to 3.2 s each and 10 s in all.
+The bench and the extracted netlist of commit 6de110c (make emit layout extract) were copied
+into a run folder, so that nothing under build/ was written, and the command was run on the
+copies on three cores. The eight runs took 54 s in all.
 
 ::
 
-    python3 -m gerfold stress --bench /work/runs/stress/build/benches/crossing.sp \
-        --netlist /work/runs/stress/build/extracted/fold_slice_oriented.spice \
-        --logs /work/runs/stress/logs --out /work/runs/stress/stress.json
+    python3 -m gerfold stress --bench RUN/crossing.sp \
+        --netlist RUN/fold_slice_oriented.spice --logs RUN/logs --out RUN/stress.json
 
-The bench's sha256 begins fcee87b8feef and the extracted netlist's cde22e16fd14. The command
+The bench's sha256 begins cbaaabf84c58 and the extracted netlist's af6092cd6f9f. The command
 exits with 1 when a figure misses or a crossing is not found, and with 2 when a run fails, a
 log holds a line it cannot read or a figure is missing, or ngspice runs past the time-out (600 s
-a run unless ``--timeout`` is given).
+a run unless ``--timeout`` is given). ngspice's notes that gmin or source stepping failed are
+read as notes; a solve that fails after them leaves an error line, which fails the run.

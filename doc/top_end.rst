@@ -113,9 +113,10 @@ the same ratio.
      - 1.119
      - 2.238
 
-The decks, the variant netlists and the scripts are kept in the run folder
-/work/runs/top_end. ``make_variants.py`` writes the netlists, ``run.py`` the decks and figures,
-and ``rerun.sh`` reruns every figure of this note in about 50 s. Added area is the drawn gate area
+The decks, the variant netlists and the scripts of this study were kept in a run folder
+outside the project and are not committed. Each variant is the emitted netlist with the device
+changes named in its table, run with the crossing bench under the corner headers of
+``gerfold decompose``, and the whole set reruns in about 50 s on three cores. Added area is the drawn gate area
 (W x L) of the added or resized devices, not layout area. Crossing errors are in mV.
 
 The baseline, the emitted netlist, meets a4, i4 and b4 at 6 of the 10 corner and position pairs

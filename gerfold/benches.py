@@ -71,7 +71,7 @@ def _circuit(chosen, ac=False, shifted=True, reltol="1e-4"):
 
 
 def _seed(pin):
-    return f"seed_{pin.lower()}"
+    return f"seed_{pin.lower().replace('.', '_')}"
 
 
 # signoff's HSPICE mode solves every dc sweep point from a cold start, and without a starting
@@ -80,9 +80,12 @@ def _seed(pin):
 # first guess at the supply, where the loads pull them. A cold start then lands anywhere inside
 # reltol, tens of microvolts on a crossing at 1e-4, so the seeded decks converge to 1e-6.
 SEEDED_RELTOL = "1e-6"
-# The bias cell's loop needs its two outputs seeded too: without them every sweep point of the
-# extracted slice went through gmin stepping, 39 s a run against 4 s (tt, slice_pos 0).
-BIAS_SEEDS = {"nbias": 0.7, "pbias": 0.35}   # V, first guesses, solved again by _seeding
+# The bias cell's nodes are seeded too. Without its two outputs every sweep point of the
+# extracted slice went through gmin stepping, 39 s a run against 4 s (tt, slice_pos 0), and
+# without its inner nodes a mismatch sample at slice_pos 6 still could, 36 s against 3 s.
+# Inner nets are named as in the schematic; signoff renames them on the extracted netlist.
+BIAS_SEEDS = {"nbias": 0.7, "pbias": 0.35, "xbias.pd": 0.35, "xbias.x": 0.7, "xbias.tail": 0.3,
+              "xbias.mir": 0.6}   # V, first guesses, solved again by _seeding
 
 
 def _bias_node(net):

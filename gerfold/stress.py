@@ -119,11 +119,26 @@ def read_netlist(path, cell):
     return text
 
 
+def is_flat(text, cell):
+    """True when the netlist defines no subcircuit besides the cell, as an extraction does."""
+    names = re.findall(r"(?im)^\.subckt\s+(\S+)", text)
+    return [name.lower() for name in names] == [cell.lower()]
+
+
+def inner_names(lines, flat):
+    """The bench's inner nets, named as in the schematic (xdut.xbias.pd), as a flat netlist
+    names them (xdut.xbias_pd), which is how signoff reads them on the extracted netlist."""
+    if not flat:
+        return list(lines)
+    return [re.sub(r"(?i)\b(xdut)\.(\w+)\.(\w+)", r"\1.\2_\3", line) for line in lines]
+
+
 def deck(bench, netlist, corner, slice_pos, root=None):
     lines = [f"* {bench.title.lstrip('* ')} at {corner.name}, slice_pos {slice_pos}"]
     lines += header(corner, slice_pos, root)
     lines.append(f'.include "{os.path.abspath(netlist)}"')
-    lines += bench.body + [".end"]
+    flat = is_flat(read_netlist(netlist, bench.cell), bench.cell)
+    lines += inner_names(bench.body, flat) + [".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -80,12 +80,13 @@ def test_write_gives_every_deck(chosen, tmp_path):
 def test_sweep_is_seeded_from_its_own_operating_point(chosen, make):
     text = make(chosen)
     pins = [pin for pair in benches.OUTPUTS.values() for pin in pair]
-    bias = ["xdut.nbias", "xdut.pbias"]
+    bias = ["xdut.nbias", "xdut.pbias", "xdut.xbias.pd", "xdut.xbias.x", "xdut.xbias.tail",
+            "xdut.xbias.mir"]
     sets = dict(re.findall(r"v\(([\w.]+)\)=\{(\w+)\}", re.search(r"^\.nodeset (.*)$", text, re.M).group(1)))
     assert sorted(sets) == sorted(pins + bias)
     first = dict(re.findall(r"(\w+)=([\d.]+)", re.search(r"^\.param (seed.*)$", text, re.M).group(1)))
     assert {float(first[sets[pin]]) for pin in pins} == {chosen.vdd}
-    assert [float(first[sets[net]]) for net in bias] == [0.7, 0.35]
+    assert [float(first[sets[net]]) for net in bias] == [0.7, 0.35, 0.35, 0.7, 0.3, 0.6]
     assert re.search(r"^\.options klu reltol=1e-6$", text, re.M)
 
     # op, every seed from its own pair's common mode or its own bias node, reset, then the sweep
@@ -123,8 +124,13 @@ SPREAD = 0.05
 
 
 def stand_in(zeros, series=None, draw=None):
-    lines = [".subckt fold_slice VDD VSS VIN REFLO REFHI REFBOT IBIAS "
-             "OUTA_P OUTA_N OUTI_P OUTI_N OUTB_P OUTB_N"]
+    # the bias cell's inner nodes that the benches seed, each held by a resistor
+    lines = [".subckt bias_stand_in VSS"]
+    lines += [f"R{net} {net} VSS 1meg" for net in ("pd", "x", "tail", "mir")]
+    lines += [".ends",
+              ".subckt fold_slice VDD VSS VIN REFLO REFHI REFBOT IBIAS "
+              "OUTA_P OUTA_N OUTI_P OUTI_N OUTB_P OUTB_N",
+              "XBIAS VSS bias_stand_in"]
     if draw:
         lines.append(f"BDRAW VDD VSS I = {draw}")
     for output, zero in zeros.items():

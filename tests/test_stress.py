@@ -264,3 +264,21 @@ def test_schematic_run(tmp_path, bench):
     result = stress.run_one(bench, str(netlist), stress.CORNERS["sf"], 0, str(tmp_path), 600)
     assert set(result["figures"]) == set(bench.figures)
     assert all(value is not None for value in result["figures"].values())
+
+
+# INNER NETS
+@pytest.mark.parametrize("text, flat", [
+    (".subckt fold_slice A B\nR1 A B 1\n.ends\n", True),
+    (".subckt bias A\n.ends\n.subckt fold_slice A B\nXBIAS A bias\n.ends\n", False),
+])
+def test_flat_netlist_is_told_from_a_hierarchical_one(text, flat):
+    assert stress.is_flat(text, "fold_slice") is flat
+
+
+def test_inner_nets_take_the_flat_names_only_on_a_flat_netlist():
+    lines = [".nodeset v(xdut.xbias.pd)={seed_xbias_pd} v(xdut.nbias)={seed_nbias}",
+             "let level = v(XDUT.xbias.x)"]
+    assert stress.inner_names(lines, True) == [
+        ".nodeset v(xdut.xbias_pd)={seed_xbias_pd} v(xdut.nbias)={seed_nbias}",
+        "let level = v(XDUT.xbias_x)"]
+    assert stress.inner_names(lines, False) == lines

@@ -73,10 +73,19 @@ pins:
   ``alterparam``, and ``reset`` applies them;
 - the sweep then runs with those node sets, and no point falls back to gmin stepping.
 
-The values follow the design and the corner because the deck solves them in the same run. Node sets on the two bias nodes alone
-(IBIAS and the PMOS reference gate) helped at tt but made ss_hot at slice_pos 0 70 % slower, so
-the bias nodes are left free. The output pins are ports of the cell, so the same lines serve the
-schematic, the extracted netlist and a layout fault.
+The values follow the design and the corner because the deck solves them in the same run. With
+the plain mirror, node sets on its two bias nodes alone (IBIAS and the PMOS reference gate)
+helped at tt but made ss_hot at slice_pos 0 70 % slower, so they were left free. The output pins
+are ports of the cell, so the same lines serve the schematic, the extracted netlist and a layout
+fault.
+
+The tracking bias cell changed that. Its loop, started cold at each point, sent every sweep
+point of the extracted slice through gmin stepping (39 s a run against 4 s at tt, slice_pos 0),
+and with NBIAS and PBIAS seeded some mismatch samples at slice_pos 6 still did (36 s against
+3 s). The decks therefore seed six nodes of the cell in the same way: NBIAS, PBIAS and the
+cell's inner nets PD, X, TAIL and MIR, named as in the schematic (xdut.xbias.pd), which signoff
+renames on the extracted netlist. The figures did not move (``signoff sim`` of the crossing
+bench at tt, 82 runs, before and after).
 
 A node set changes where Newton starts, and at reltol 1e-4 the converged outputs then moved by up
 to 27 uV at a crossing and 0.14 % in a slope against the unseeded deck, inside the tolerance but

@@ -108,8 +108,8 @@ Two benches of our own hold the cell, each with a row in signoff/fold_slice.toml
 Results
 -------
 
-``signoff run signoff/fold_slice.toml`` on the build of the design file committed with the cell
-(make emit layout extract), extracted netlists of both cells, gave these figures over the five
+``signoff run signoff/fold_slice.toml`` on the build of commit 6de110c (make emit layout
+extract), on the extracted netlists of both cells, gave these figures over the five
 corners, both slice positions and both orders.
 
 .. list-table::

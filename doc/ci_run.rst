@@ -224,3 +224,42 @@ port_order_swapped is caught. The whole run took 17.6 minutes against 17.2 at af
 check and the longer test suite add about 2.5 minutes, the faults 36 s more (133 s against 97 s,
 with the new entry running ``gerfold check`` at tt), and the specification rows took 649 s
 against 700 s with the same benches.
+
+Run with the tracking bias cell
+-------------------------------
+
+We timed the same command on a clean clone of commit 750f4f6 (``taskset -c 0,1``, empty HOME,
+nothing else running on the machine). It adds the tracking bias cell with its two benches
+(startup on the slice, 20 runs; bias_loop on the bias cell alone, 10 runs), the load-drop
+figures of ``gerfold check`` and the stress command's tests. It exited 0 after 1511 s
+(25.2 minutes), with ``SIGNOFF OPEN`` as the last line of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - pip install, ``make tables``
+     - 30
+   * - ``gerfold size --compromise`` and the check against the committed file
+     - 26
+   * - ``make emit layout extract``
+     - 11
+   * - ``make check-layout`` and tests (475)
+     - 222
+   * - ``gerfold decompose`` at tt, both slice positions
+     - 83
+   * - ``gerfold check`` at five corners and both slice positions (575 figures)
+     - 241
+   * - signoff lock, drc, lvs, pex (as each reports)
+     - 16
+   * - signoff spec (450 runs, as it reports)
+     - 681
+   * - signoff faults (nine entries, as it reports)
+     - 211
+
+The decomposition and the prediction check took about three times as long as at d98975c. Their
+decks do not seed the bias cell's nodes as the benches now do, which is the likely cause, but it
+was not measured. In the benches that seeding took a crossing run of the extracted slice from
+39 s to 4 s (doc/benches.rst). The tests grew by two ngspice runs (the load drop at tt and the stress
+command on the schematic netlist).

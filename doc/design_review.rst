@@ -241,8 +241,8 @@ copy MPN into a diode for NBIAS.
        keeps the pair's drains 0.15 V or more above its tail node at slice_pos 6.
      - The loop bench prints V(X) - V(REFLO) (bias_track_mv) beside the loop gain at every
        corner and both slice positions (doc/bias.rst). No row holds it: the amplifier's
-       systematic offset leaves up to 3.2 mV (1.6 % of the string current) on the schematic
-       at ss_cold, slice_pos 6.
+       systematic offset leaves -3.13 to +1.53 mV (up to 1.6 % of the string current) on the
+       extracted cell in signoff's run of 6de110c.
    * - 29
      - A loop broken between the amplifier's output and a node that carries the gate load
        leaves the driver unloaded, so the bench reads the wrong dominant pole.
@@ -250,9 +250,10 @@ copy MPN into a diode for NBIAS.
      - The loop is broken between AMP and NBIAS, and AMP carries kit-device copies of every
        gate that NBIAS drives in the slice (ten tails, MNS and MNSINK). The DC loop gain is
        printed beside the phase margin.
-     - Row bias_phase_margin (60 degrees, cell bias, every corner, both slice positions). The
-       DC gain (bias_loop_db) is printed and held to no limit: 40.1 to 44.4 dB on the
-       schematic, so a 40 dB row was not added.
+     - Row bias_phase_margin (60 degrees, cell bias, every corner, both slice positions), met
+       at 82.4 to 85.2 degrees. The DC gain (bias_loop_db) is printed and held to no limit. It
+       reads 40.2 to 44.5 dB on the extracted cell, too close to 40 dB for a row of that
+       value.
    * - 30
      - A replica that gives the dummy's offset current its own reference path adds the
        mismatch of that path to every crossing, about 1.6 mV sigma, so sigma_i1 (met) would

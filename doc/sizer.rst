@@ -259,8 +259,8 @@ With the tracking bias cell
 The tracking bias cell (doc/bias.rst) replaced the plain mirror, and the area model learned its
 block of about 1,230 um2. The reserve fell from 1,200 to 600 um2, which is kept for the dummy
 tail's replica and cascodes. ``make size`` then chose the sizing committed with the cell, and
-``signoff run`` on its build (make emit layout extract, before the commit that adds the cell)
-gave these figures.
+``signoff run`` on its build (make emit layout extract, the tree committed as 6de110c) gave
+these figures.
 
 .. list-table::
    :header-rows: 1

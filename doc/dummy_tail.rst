@@ -209,7 +209,7 @@ Status
 
 The replica is not built. The slice now has the tracking bias cell, whose amplifier drives
 NBIAS. A tail finger MNS on NBIAS feeds a PMOS diode MPD, which MP copies onto a res_high_po
-string from REFLO to REFBOT. The bleed's PBIAS is a second copy outside the loop, MNSINK into
+string from X, held at REFLO, down to REFBOT. The bleed's PBIAS is a second copy outside the loop, MNSINK into
 MPREF. Building scheme 2 on this cell needs the following.
 
 - MPZ as a twin of MP and MPD, on their gate and drawn beside them.
@@ -229,7 +229,7 @@ The drain of each steered pair's tail also follows VIN, and DIBL moves its curre
 active tail's by about 0.5 % between slice positions (Design review of the fold slice plan,
 finding 6). The study shows it as fold 1 at slice_pos 0 sitting about 0.5 mV above slice_pos 6
 at every corner. A cascode needs its own saturation voltage, and the bottom tails keep only about
-0.10 V over VDSAT at slice_pos 0, the sizer's best tail headroom in this sizing, so no cascode
+0.09 V over VDSAT at slice_pos 0, the sizer's best tail headroom at the sizing of f9bcc12, so no cascode
 fits at the bottom folds. Matching the drain voltages needs the same kind of replica as the
 dummy's and carries the same separate-path mismatch.
 

@@ -3,7 +3,7 @@
 import math
 import os
 
-from gerfold.circuit import TOP_PORTS, tap_net
+from gerfold.circuit import BIAS_PORTS, TOP_PORTS, tap_net
 
 OUTPUTS = {"a": ("OUTA_P", "OUTA_N"), "i": ("OUTI_P", "OUTI_N"), "b": ("OUTB_P", "OUTB_N")}
 LOAD = "50f"             # each output pin to VSS
@@ -272,7 +272,7 @@ def bias_loop(chosen):
     and an inductor closes the loop for the operating point only.
     """
     lines = ["bias loop bench",
-             "XDUT VDD VSS IBIAS REFLO REFBOT AMP NBIAS PBIAS bias",
+             f"XDUT {' '.join(BIAS_PORTS)} bias",
              "VDD VDD 0 {vdd}",
              "VSS VSS 0 0",
              f"VSHIFT SHIFT 0 {{slice_pos*{_volts(chosen.tap_step)}}}",

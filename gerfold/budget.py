@@ -270,7 +270,7 @@ class Slice:
         """
         chosen = self.design
         v_reflo = chosen.reflo + self.slice_pos * chosen.tap_step
-        self.i_string = chosen.bias_drop / (chosen.bias_units * self.unit)
+        self.i_string = chosen.string_current(self.unit)
         v_pd = self.pref.vgs_for(self.i_string / chosen.pref.w, self.vdd - v_reflo, 0.0, chosen.pref.l)
         self.i_diode = self.pref.at("id_w", vgs=v_pd, vds=v_pd, vsb=0.0, l=chosen.pref.l) * chosen.pref.w
         self.v_nbias = self.nsink.vgs_for(self.i_diode / chosen.nsink.w, self.vdd - v_pd, 0.0,
@@ -535,6 +535,12 @@ class Slice:
         slope = -shift(signal)
 
         terms = {"x_v": x, "zc_mv": (x - self.ideal(output, fold)) * 1000, "slope": slope}
+        if output != "i":
+            # load drop, VDD less the pair's mean, and the bleed over the crossing pair's tail
+            nodes = (f"{output}p", f"{output}n")
+            terms["drop_mv"] = (self.vdd - sum(volts[node] for node in nodes) / 2) * 1000
+            terms["bleed_share"] = (sum(bleed[node] for node in nodes) / 2
+                                    / pairs[output][fold][4].i_tail)
         terms.update(self.systematic(output, fold, slope))
         terms["zc_other_mv"] = terms["zc_mv"] - sum(terms[f"zc_{part}_mv"]
                                                     for part in ("residual", "dibl", "dummy"))

@@ -14,19 +14,14 @@ def _stage(chosen, cells, staging):
     views = os.path.join(staging, "xschem")
     xschem.write(chosen, cells, views)
 
-    text = xschem.netlist(chosen.kit, os.path.join(views, f"{chosen.cell}.sch"),
-                          os.path.join(staging, "netlist"), f"{chosen.cell}.spice")
-    problems = xschem.check(text, cells)
-    if problems:
-        raise xschem.EmitError("the xschem netlist differs from the cells\n" + "\n".join(problems[:20]))
-
-    # the bias cell on its own, for its loop bench
-    bias = [cell for cell in cells if cell.name == "bias"]
-    text = xschem.netlist(chosen.kit, os.path.join(views, "bias.sch"),
-                          os.path.join(staging, "netlist"), "bias.spice")
-    problems = xschem.check(text, bias)
-    if problems:
-        raise xschem.EmitError("the xschem netlist of bias differs from the cell\n" + "\n".join(problems[:20]))
+    # the slice, and the bias cell on its own for its loop bench
+    for name, held in ((chosen.cell, cells), ("bias", [c for c in cells if c.name == "bias"])):
+        text = xschem.netlist(chosen.kit, os.path.join(views, f"{name}.sch"),
+                              os.path.join(staging, "netlist"), f"{name}.spice")
+        problems = xschem.check(text, held)
+        if problems:
+            raise xschem.EmitError(f"the xschem netlist of {name} differs from its cells\n"
+                                   + "\n".join(problems[:20]))
 
     for bench in ("crossing", "bandwidth"):
         xschem.netlist(chosen.kit, os.path.join(views, f"tb_{bench}.sch"), views,

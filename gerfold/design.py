@@ -84,6 +84,11 @@ class Design:
         """The ladder difference that the bias cell holds across its string, REFLO less REFBOT."""
         return self.extension * self.tap_step
 
+    def string_current(self, unit):
+        """Current (A) of the bias string, and so of every tail and bleed finger, for a unit of
+        unit Ohm."""
+        return self.bias_drop / (self.bias_units * unit)
+
     @property
     def used_taps(self):
         taps = list(self.taps_a) + list(self.taps_b)

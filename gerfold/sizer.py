@@ -216,7 +216,7 @@ class Quick:
         tail_finger = chosen.tail.finger_w
 
         # bias: the string's current in every tail and bleed finger
-        finger = chosen.bias_drop / (chosen.bias_units * unit)
+        finger = chosen.string_current(unit)
         v_nb = self.tail.vgs_for(finger / tail_finger, 0.5, 0.0, chosen.tail.l, 0.5)
         v_nb = self.tail.vgs_for(finger / tail_finger, v_nb, 0.0, chosen.tail.l, v_nb)
         bleed_finger = chosen.bleed.finger_w
@@ -835,34 +835,18 @@ DROP_CROSSINGS = tuple(f"{output}{fold}" for output in "ab" for fold in range(1,
 DROP_POSITIONS = (0, 6)
 
 
-def _drops_one(job):
-    chosen, folder, corner, position = job
-    model = budget.Slice(chosen, tables.load(folder), corner, position)
-    found = {}
-    for crossing in DROP_CROSSINGS:
-        output, fold = crossing[0], int(crossing[1:])
-        volts, pairs, bleed = model.solve(model.crossing(output, fold))
-        nodes = (f"{output}p", f"{output}n")
-        tail = pairs[output][fold][4].i_tail
-        found[crossing] = {"drop_mv": (model.vdd - sum(volts[node] for node in nodes) / 2) * 1000,
-                           "bleed_share": sum(bleed[node] for node in nodes) / 2 / tail}
-    return corner.name, position, found
-
-
-def load_drops(chosen, folder, corner_list, positions=DROP_POSITIONS, jobs=2):
-    """Load drop of each direct output at its crossings, from the full slice model:
-    {(corner, position): {crossing: {"drop_mv", "bleed_share"}}}.
+def drops_of(measured):
+    """{(corner, position): {crossing: {"drop_mv", "bleed_share"}}} of the direct crossings, from
+    the full model's terms ({corner: {position: {crossing: terms}}}).
 
     The drop is VDD less the mean of the output pair, and the bleed share is one node's bleed
     current over the tail current of the crossing's pair, the b of the drop relation.
     """
-    work = [(chosen, folder, corner, position) for corner in corner_list for position in positions]
-    if jobs > 1 and len(work) > 1:
-        with multiprocessing.get_context("fork").Pool(min(jobs, len(work))) as pool:
-            results = pool.map(_drops_one, work, chunksize=1)
-    else:
-        results = [_drops_one(job) for job in work]
-    return {(name, position): found for name, position, found in results}
+    return {(corner, position): {crossing: {key: values[crossing][key]
+                                            for key in ("drop_mv", "bleed_share")}
+                                 for crossing in DROP_CROSSINGS}
+            for corner, per_position in measured.items()
+            for position, values in per_position.items()}
 
 
 # SIZING
@@ -877,6 +861,7 @@ class Result:
     tries: list            # (sizing, hard error rows missed) of every candidate checked in full
     seconds: float
     folder: str
+    measured: dict         # the full model's terms of the chosen sizing
 
     @property
     def misses(self):
@@ -889,14 +874,13 @@ class Result:
     def derived(self):
         chosen = self.design
         unit = tables.load(self.folder).resistor(UNIT_MODEL, "tt").unit(chosen.unit_l)
-        finger = chosen.bias_drop / (chosen.bias_units * unit)
+        finger = chosen.string_current(unit)
         return {"r_load": chosen.load_units * unit, "r_int": chosen.interpolator_units * unit,
                 "tail_current": chosen.tail.nf * finger}
 
-    @functools.cached_property
+    @property
     def drops(self):
-        known = budget.corners(self.spec.limits_path)
-        return load_drops(self.design, self.folder, [known[name] for name in self.spec.corners])
+        return drops_of(self.measured)
 
     @property
     def hard_misses(self):
@@ -980,7 +964,7 @@ def size(chosen_spec, folder, jobs=2, generations=GENERATIONS, population=POPULA
     report(f"ran the full model on {len(tries)} sizings ({time.monotonic() - started:.0f} s)")
     rows = predict(chosen_spec, final, measured, limits)
     return Result(chosen_spec, chosen, final, rows, inl_budget(rows, chosen_spec), search, tries,
-                  time.monotonic() - started, folder)
+                  time.monotonic() - started, folder, measured)
 
 
 # DESIGN FILE

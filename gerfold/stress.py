@@ -14,7 +14,7 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from gerfold import decompose, tables
+from gerfold import budget, decompose, tables
 
 BENCH = "build/benches/crossing.sp"
 NETLISTS = {"extracted": "build/extracted/fold_slice_oriented.spice",
@@ -30,18 +30,12 @@ class StressError(Exception):
 
 
 # CORNERS
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str
-    cap: str
+Corner = budget.Corner
 
-    def text(self):
-        return (f"{self.process} devices, {self.temp:g} C, {self.vdd:g} V, res {self.res}, "
-                f"cap {self.cap}")
+
+def corner_text(corner):
+    return (f"{corner.process} devices, {corner.temp:g} C, {corner.vdd:g} V, res {corner.res}, "
+            f"cap {corner.cap}")
 
 
 # The slow and fast corners take the opposite resistor and capacitor corner to the locked
@@ -387,7 +381,7 @@ def command(args):
     worst = worst_rows(results, held)
 
     for corner in corners:
-        print(f"{corner.name}: {corner.text()}")
+        print(f"{corner.name}: {corner_text(corner)}")
     print()
     for line in table(results, bench.figures):
         print(line)

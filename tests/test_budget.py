@@ -204,6 +204,7 @@ def test_supply_is_the_sum_of_its_parts(chosen, tt_slice):
 def test_string_current_follows_the_unit_resistor(chosen, tt_slice):
     # the bias string holds one fold of the ladder, 8 x 25 mV, across its units
     assert tt_slice.i_string == pytest.approx(0.2 / (chosen.bias_units * tt_slice.unit), rel=1e-12)
+    assert chosen.string_current(tt_slice.unit) == tt_slice.i_string
 
 
 def test_systematic_parts_add_up(a2):

@@ -154,6 +154,7 @@ def test_every_slice_device_has_a_group(built):
     ("XFA/MR1", 2, "steered"), ("XFA/MR0", 1, "dummy"), ("XFB/MI0", 2, "dummy"),
     ("XFB/MT0", 1, "tails"), ("XFA/MBN", 1, "bleed"), ("XBIAS/MNREF", 1, "bias"),
     ("R(outb_n,vdd)", 1, "loads"), ("R(t16,t9)", 1, "ladder"), ("R(outa_n,outb_p)", 1, "interpolator"),
+    ("XBIAS/MNS", 1, "bias"), ("R(refbot,xbias_x)", 1, "bias"),
 ])
 def test_groups_follow_the_fold(name, fold, group):
     assert decompose.slice_group(name, fold) == group

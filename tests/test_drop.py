@@ -112,7 +112,9 @@ def test_a_missing_or_garbled_drop_table_fails(tmp_path, chosen_spec, edit, mess
 @pytest.fixture(scope="module")
 def tt_drops(chosen):
     corner = budget.corners(str(ROOT / budget.LIMITS))["tt"]
-    return sizer.load_drops(chosen, TABLES, [corner], positions=(0,), jobs=1)[POINT]
+    measured = sizer.full(chosen, TABLES, [corner], positions=(0,), crossings=sizer.DROP_CROSSINGS,
+                          supply=False, jobs=1)
+    return sizer.drops_of(measured)[POINT]
 
 
 def test_the_drop_at_tt_is_two_and_a_half_tails_less_the_bleed(tt_drops):

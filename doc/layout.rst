@@ -1,9 +1,11 @@
 Layout
 ======
 
-``make layout`` draws the slice from the design file. Magic's sky130 generators draw every
-device (layout/mos_devices.tcl, driven by layout/mos.py), and klayout.db places them into blocks
-and wires the blocks (layout/resistors.py, layout/mos.py, layout/build.py, layout/route.py).
+``make layout`` draws the slice from the design file. It first holds every size to the
+generator's own limits (layout/limits.py, below) and draws nothing when one is past. Magic's
+sky130 generators then draw every device (layout/mos_devices.tcl, driven by layout/mos.py), and
+klayout.db places them into blocks and wires the blocks (layout/resistors.py, layout/mos.py,
+layout/bias.py, layout/build.py, layout/route.py).
 
 Blocks
 ------
@@ -62,8 +64,12 @@ their gate contacts facing, joined on li1 as IBIAS. The p+ taps of the three rin
 one tap with three holes, which the layout check reports as one ring.
 
 The inner nets run on met2 tracks at fixed heights from the centre line of the PMOS row. X
-starts just inside the shortest strip that it meets, so the block raises an error when a design
-leaves a track without its strip, and also when TAIL finds no room between PD and the NBIAS pad.
+starts just inside the shortest strip that it meets. The widths and the string length that leave
+a track without its strip, or X against PBIAS, or TAIL without room between PD and the NBIAS pad,
+are refused before the block is drawn (Limits of the generator). ``bias.plan`` gives the block's
+height, centre line, MNT's lower strip and the NBIAS pad from the generator rules alone, and
+tests/test_limits.py holds it to the drawn block where the string, the PMOS row and the NMOS
+ring each set the height.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +126,81 @@ specification's 15000 um2.
 DRC, LVS and extraction pass in ``signoff run signoff/fold_slice.toml``, and each block passed
 DRC and LVS on its own in scratch runs while it was drawn.
 
+Limits of the generator
+-----------------------
+
+layout/limits.py holds every size that the generator can draw, and ``python3 -m layout.build``
+checks the design against all of them before Magic runs. A design past one or more limits exits
+with 1, prints one line for each that names the device, its size and the limit, writes nothing to
+the GDS paths and removes an older layout left there. gerfold size reads the same module
+(doc/sizer.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - size
+     - drawn
+     - just past, as built without the check
+   * - pair finger
+     - 4.40 to 8.61 um
+     - 4.39 um: met2 spacing between the VIN line of the middle row and its drain track (at
+       3.5 um VIN shorts to OUTA_P); 8.62 um: LU.2
+   * - tail finger
+     - from the pair finger less 1.12 um up to the pair finger
+     - 3.85 um against 4.98 um: met1 spacing between the NBIAS strap and the VSS via pads (at
+       3.0 um LVS fails as well); 4.99 um: nsdm.1, and at 6.225 um the tails short into the ring
+   * - bleed finger
+     - 2.16 to 27.89 um
+     - 2.15 um: met2 spacing between the bleed row's tracks; 27.9 um: LU.3
+   * - pair and bleed finger count
+     - even
+     - an odd count draws the ABBA row with unequal devices (LVS sizes)
+   * - L of pair, tail, bleed, MPREF and the amplifier loads
+     - 0.56 um and longer
+     - 0.55 um: the gate strap gets no contact and LVS fails
+   * - L of MA1 and MA2, of MNS and MNSINK, of MNI
+     - 0.42, 0.54 and 0.18 um and longer
+     - 0.41, 0.53 and 0.17 um: met1 spacing in the bias block
+   * - W of MPREF, the amplifier loads and MA1 and MA2
+     - 4.32 um and wider
+     - 4.31 um: met2 spacing between X and PBIAS (at 3.32 um they short)
+   * - W of MNS and MNSINK
+     - 1.43 um and wider
+     - 1.42 um: no room for TAIL under the NBIAS pad
+   * - finger count of the bias devices
+     - one
+     - two fingers of MNT draw half its width (LVS sizes)
+   * - unit length
+     - long enough that MNT's lower strip lies 0.6 um above PD, with the block's centre line at
+       half its height
+     - 1.9 um with the committed sizes and 2.0 um with a 12 um MPREF: no room for TAIL
+
+Each limit was found by building designs on both sides of it with the generator as it stood
+before it checked anything (commit 1ca1408): a copy of the tree for each design, then
+``make emit layout``, ``make check-layout`` and ``signoff run signoff/fold_slice.toml --only
+drc,lvs``. 156 designs were built, the committed one and 155 that change it in one or two
+sizes. For the three finger counts (pairs of 9, bleeds of 5 and MNT of 2) the generator's old
+refusal was taken out of the copy.
+Every design that layout/limits.py accepts passed drc and lvs in those runs, except the four
+below, and every design that it refuses failed drc or lvs, or stopped in the bias block. The
+committed design, the first slice and the other area designs are inside every limit, except
+tests/cases/area_tall_tails.toml, whose tails are wider than its pairs.
+
+tests/test_limits.py draws a design just inside each limit, which must pass the layout check,
+and refuses one just past each, which must leave no GDS. It does not run drc or lvs on them.
+
+What the limits do not cover:
+
+- The top level's met3 routing breaks met3.2 (0.3 um) for some placements of the blocks. In the
+  runs above it did with L 0.56 um for the tails, with the res_high_po_5p73 unit, with loads of
+  2 units and with a bias string of 200 units, each with every other size committed. Each left
+  one violation a few nm wide between two nets. These are not size limits, and the router is not
+  mended (signoff/pending, gerfold:layout_router).
+- The layout check fails a turned MNI 20 um wide, which it takes for a pair row without
+  dummies, although drc and lvs pass.
+- Sizes above those built were not tried: gate lengths above 8 um, more than 40 pair fingers,
+  finger widths of the bias devices above 28 um, and units longer than 30 um.
+
 Layout check
 ------------
 
@@ -163,7 +244,8 @@ budget. ``area.blocks(design)`` returns the width and height of every block that
 places, and ``area.area(design)`` returns the top cell after the same row placement, margin and
 guard ring. It draws nothing and runs neither Magic nor KLayout, and one call takes about 1 ms.
 
-The device cells are sized from the rules of the kit's Magic generator:
+The device cells are sized from the rules of the kit's Magic generator (layout/cells.py, which
+layout/limits.py and layout/bias.py use too):
 
 - A finger pitch is the gate length plus 0.29 um, a 0.17 um contact between two 0.145 um gate
   to contact spaces. A row of fingers has one contacted strip more, and below 0.185 um a
@@ -173,7 +255,8 @@ The device cells are sized from the rules of the kit's Magic generator:
 - A unit resistor is its length less 0.16 um, plus 2.08 um of head at each end.
 
 Every half size is rounded to the 5 nm grid, halves up, as Magic rounds them. The blocks then
-follow the constants and the arrangement of layout/mos.py and layout/resistors.py, and the
+follow the constants and the arrangement of layout/mos.py, layout/bias.py and
+layout/resistors.py, and the
 resistor arrays take their rows and columns from ``resistors._shape``. The placement tries every
 split of the seven blocks into rows, as ``build.place`` does, but scores all 877 splits at once
 with numpy. tests/test_area.py checks that both pick the same box for random block sizes, and
@@ -184,9 +267,10 @@ restates them. A change to one of them there shows in the tests only once the re
 are built and recorded again.
 
 The folder rows keep their clearance to the p+ ring from the pair cell alone, so a tail cell
-taller than a pair cell reaches across the ring, and its diffusion overlaps the ring's tap. The
-model follows the box as drawn, which is taller than the ring. The row plan in layout/mos.py
-needs a fix before such a design is used.
+taller than a pair cell reaches across the ring. The generator refuses such a design now, and
+the model still follows the box that was drawn before, which is taller than the ring. The
+bias block's height is ``bias.plan``'s. Before, the model took the PMOS row at half its height,
+which was right only where the string set the height of the block.
 
 We built four designs and recorded their sizes in tests/cases with
 ``python3 tests/cases/area_record.py DESIGN GDS tests/cases/area_NAME.json --built-by COMMAND``
@@ -218,12 +302,15 @@ and within 3 % and 5 % at the others.
        /tmp/area_resistors/fold_slice.gds --devices /tmp/area_resistors/devices``
      - 122.04 x 189.22 (23092 um2)
 
-The tall-tail design is the case above, with tails crossing the ring, and it also has the NMOS
-rows wider than the bleed row. Three more designs, with the 0p35 and 1p41 unit resistors,
-uneven finger widths and gate lengths down to 0.5 um, also matched exactly. They were built
-once and not kept.
+The tall-tail design is the case above, drawn before the generator refused it, with tails
+crossing the ring, and it also has the NMOS rows wider than the bleed row. Three more designs,
+with the 0p35 and 1p41 unit resistors, uneven finger widths and gate lengths down to 0.5 um,
+also matched exactly. They were built once and not kept, and gate lengths under 0.56 um are
+refused now.
 
-``area.AreaError`` is raised where layout/mos.py or layout/build.py would stop: an odd finger
-count for the pairs or the bleeds, a bias device with more than one finger, or no split into
-rows within the aspect ratio limit of 2.5. The model does not route. A design that it accepts
-can still fail in the routing of a resistor array or of the top level.
+``area.AreaError`` is raised where layout/mos.py, layout/bias.py or layout/build.py would stop:
+an odd finger count for the pairs or the bleeds, a bias device with more than one finger, or no
+split into rows within the aspect ratio limit of 2.5. The model gives an area for every other
+design, also for those that layout/limits.py refuses, because the sizer scores such designs and
+drops them itself. The model does not route. A design that it accepts can still fail in the
+routing of a resistor array or of the top level.

@@ -81,9 +81,18 @@ The topology is the first slice's. Twelve variables are searched.
      - 0.45 to 0.70 V
      - on a 5 mV grid
 
-The layout generator draws some sizes wrongly (signoff/pending, gerfold:layout_generator), so
-a gate shorter than 0.56 um, a pair finger under 3 um, a bleed finger under 2.2 um, a tail
-finger wider than the pair finger and an odd finger count are refused.
+These ranges are the search's own. The sizes that the layout generator can draw are
+layout/limits.py's (doc/layout.rst, Limits of the generator), and the sizer reads them from
+there. The pair finger count is the even count nearest to 5 um a finger, which gives fingers
+of 3.75 to 7.5 um over the pair range, and the shortest pair gate is the generator's 0.56 um.
+Part of the space is not drawable: pair fingers under 4.40 um, tail fingers more than 1.12 um
+narrower than the pair finger, and bleed fingers under 4.32 um, where MPREF takes the same
+finger, or with units too short for the bias block. A sizing that the generator refuses is a
+hard miss (layout) and never reaches the leaders, the full model or the reports. Its score is
+not raised, because a penalty in the score sends the seeded search elsewhere: with one, the
+search settled on REFLO 0.645 V, pairs of 33.66/0.67 um and seven tail fingers, a different
+slice from the committed one (``gerfold size --compromise`` with the penalty in a scratch copy
+of the change that added layout/limits.py).
 
 The quick model
 ---------------

@@ -1,39 +1,20 @@
 """Layout area of the slice as a function of its device sizes."""
 
 import functools
-import math
 import os
 from dataclasses import dataclass
-from types import SimpleNamespace
 
 import numpy as np
 
 from gerfold import circuit
 from gerfold import design as designs
-from layout import build, mos, resistors
+from layout import bias, build, cells, mos, resistors
+from layout.cells import IMPLANT
 
 
 class AreaError(Exception):
     pass
 
-
-# MAGIC GENERATOR RULES
-# Values of the kit's Magic device generator (its ruleset and the nfet, pfet and
-# res_high_po draw procedures), in nm. tests/test_area.py reads them back from the kit.
-CONTACT = 170                              # contact_size
-DIFF_SURROUND = 60
-POLY_SURROUND = 80
-GATE_TO_DIFFCONT = 145
-GATE_TO_POLYCONT = {"n": 275, "p": 320}    # the pfet draw procedure overrides it
-SUB_SURROUND = 180                         # n-well round p diffusion and round the n+ ring
-MIN_EFFL = 185                             # gate length below which the finger pitch stretches
-L_DELTA = -80                              # res_high_po
-RES_TO_ENDCONT = 1985
-END_CONTACT = 190
-
-# derived layers of the tech file's GDS output
-NPC_GROW = 100                             # npc round each poly licon
-IMPLANT = 125                              # nsdm and psdm round diffusion and tap
 
 # LAYOUT CODE LITERALS
 # Spacings written as bare numbers in layout/mos.py and layout/build.py.
@@ -69,52 +50,7 @@ class Size:
         return self.width * self.height
 
 
-# DEVICE CELLS
-
-def _grid(value):
-    """A length in um as nm on Magic's 5 nm grid, halves rounded up as Magic does."""
-    return math.floor(round(value * 200, 6) + 0.5) * 5
-
-
-def _drawn(value):
-    # the folder hands its sizes to Magic through f"{value:g}"
-    return float(f"{value:g}")
-
-
-def _diffusion(l, count):
-    """Width of the diffusion of count fingers, each gate flanked by a contacted strip."""
-    half = l / 2 if count == 1 else max(l, MIN_EFFL / 1000) / 2
-    pitch = 2 * _grid(half) + 2 * GATE_TO_DIFFCONT
-    return count * pitch + CONTACT + 2 * DIFF_SURROUND
-
-
-def _row_device(device, count):
-    """A device without a guard ring, as the folder rows use it."""
-    w, l = _drawn(device.finger_w), _drawn(device.l)
-    gate = _grid(w / 2) + GATE_TO_POLYCONT[device.polarity]
-    contact_top = gate + CONTACT // 2
-    top = contact_top + NPC_GROW
-    if device.polarity == "p":
-        top = max(top, gate + SUB_SURROUND)
-    return SimpleNamespace(diff=_diffusion(l, count), top=top, contact_top=contact_top)
-
-
-def _unit(chosen):
-    half_w = _grid((chosen.unit_w - 2 * POLY_SURROUND / 1000) / 2) + POLY_SURROUND
-    body = _grid((chosen.unit_l + 2 * L_DELTA / 1000) / 2)
-    half_l = body + RES_TO_ENDCONT + END_CONTACT // 2 + POLY_SURROUND
-    return SimpleNamespace(half_w=half_w, half_l=half_l,
-                           pitch_x=2 * half_w + resistors.RES_SPACE,
-                           pitch_y=2 * half_l + resistors.ROW_SPACE)
-
-
 # BLOCKS
-
-def _array(unit, rows, columns):
-    ring = resistors.RING_SPACE + resistors.RING_WIDTH + resistors.SELECT
-    return ((columns - 1) * unit.pitch_x + 2 * unit.half_w + 2 * ring,
-            (rows - 1) * unit.pitch_y + 2 * unit.half_l + 2 * ring)
-
 
 def _ceil10(value):
     return (value + 9) // 10 * 10
@@ -125,9 +61,9 @@ def _folder(chosen):
     for prefix, device in (("pair", pair), ("bleed", bleed)):
         if device.nf % 2:
             raise AreaError(f"the {prefix} devices need an even finger count, not {device.nf}")
-    pair_row, pair_dummy = _row_device(pair, 2 * pair.nf), _row_device(pair, 1)
-    tail_row, tail_dummy = _row_device(tail, tail.nf), _row_device(tail, 1)
-    bleed_row, bleed_dummy = _row_device(bleed, 2 * bleed.nf), _row_device(bleed, 1)
+    pair_row, pair_dummy = cells.row_device(pair, 2 * pair.nf), cells.row_device(pair, 1)
+    tail_row, tail_dummy = cells.row_device(tail, tail.nf), cells.row_device(tail, 1)
+    bleed_row, bleed_dummy = cells.row_device(bleed, 2 * bleed.nf), cells.row_device(bleed, 1)
 
     # columns: p+ ring, three buses, reference vias, pair row, tail row, NBIAS bus, p+ ring
     ring_left = IMPLANT
@@ -166,48 +102,43 @@ def _bias(chosen):
     pref, load, amp_in, nsink = chosen.pref, chosen.amp_load, chosen.amp_in, chosen.nsink
 
     def diff(device, count=1):
-        return _diffusion(_drawn(device.l), count)
+        return cells.diffusion(cells.drawn(device.l), count)
 
     def top(device, count=1):
-        return _row_device(device, count).top
+        return cells.row_device(device, count).top
 
     def turned(device):
         return diff(device) + 2 * IMPLANT, 2 * top(device)
 
     # PMOS row in its n-well: MPREF, MPD and MP, MPL1 and MPL2
     pmos = diff(pref) + mos.DIFF_GAP + diff(pref, 2) + mos.DIFF_GAP + diff(load, 2)
-    well = 2 * (mos.WELL + mos.BAND + mos.CLEAR) + pmos
+    well = 2 * (bias.WELL + mos.BAND + mos.CLEAR) + pmos
 
     # NMOS ring: the lvt pair between dummies, MNS over MNSINK
     nmos = 2 * diff(amp_in) + diff(amp_in, 2) + 2 * mos.DIFF_GAP + mos.VT_GAP + diff(nsink)
-    ring_right = well + mos.WELL_GAP + 2 * (mos.BAND + mos.CLEAR) + nmos
+    ring_right = well + bias.WELL_GAP + 2 * (mos.BAND + mos.CLEAR) + nmos
 
     # string in one row with a dummy at each end, the ring of MNT and MNI above it
-    unit = _unit(chosen)
-    string_width, string_height = _array(unit, 1, chosen.bias_units + 2)
+    unit = cells.unit(chosen)
+    string_width = cells.array(unit, 1, chosen.bias_units + 2)[0]
     tail, ref = turned(chosen.amp_tail), turned(chosen.amp_ref)
-    small = 2 * (mos.BAND + mos.CLEAR) + tail[1] + mos.NPC_GAP + ref[1]
+    small = 2 * (mos.BAND + mos.CLEAR) + tail[1] + bias.NPC_GAP + ref[1]
     width = ring_right + max(string_width - resistors.SELECT, small + IMPLANT)
-
-    height = max(2 * (mos.WELL + mos.BAND + mos.CLEAR) + max(top(pref), top(load)),
-                 2 * (IMPLANT + mos.BAND + mos.CLEAR) + max(2 * top(amp_in),
-                                                            4 * top(nsink) + mos.NPC_GAP),
-                 string_height + 2 * (mos.BAND + mos.CLEAR) + max(tail[0], ref[0]))
-    return width, _ceil10(height)
+    return width, bias.plan(chosen).height
 
 
 def _sizes(chosen):
     """(name, block cell, (width, height) in nm) of each block, in the order build.pieces finds them."""
-    unit = _unit(chosen)
+    unit = cells.unit(chosen)
     units = len(circuit.ladder(chosen).devices)
     rows, columns = resistors._shape(unit, units, LADDER_ASPECT)
-    ladder = _array(unit, rows, columns + 2)
+    ladder = cells.array(unit, rows, columns + 2)
 
-    load = _array(unit, 1, 2 * chosen.load_units + 2)
+    load = cells.array(unit, 1, 2 * chosen.load_units + 2)
 
     half = len(circuit.interpolator(chosen).devices) // 2
     rows, columns = resistors._shape(unit, half, INTERPOLATOR_ASPECT, halves=2)
-    interpolator = _array(unit, rows, 2 * columns + 2)
+    interpolator = cells.array(unit, rows, 2 * columns + 2)
 
     drawn = {"ladder": [ladder], "folder": [_folder(chosen), load],
              "interpolator": [interpolator], "bias": [_bias(chosen)]}

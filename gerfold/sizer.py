@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 
 from gerfold import area, benches, budget, circuit, design, mismatch, spec as specs, tables
+from layout import limits as drawable
 
 UNIT_MODEL = "sky130_fd_pr__res_high_po_0p69"
 IBIAS = 2e-6               # A into the IBIAS pin, which biases the bias cell's amplifier
@@ -57,10 +58,6 @@ WEIGHTS = {
 # a missed hard row costs more than the worst soft score, so it never wins
 PENALTY = 1 + sum(WEIGHTS.values()) * (ROW_WEIGHT * math.log(1 / FLOOR) + math.log(CAP / FLOOR))
 
-# the layout generator's limits (signoff/pending, gerfold:layout_generator)
-PAIR_FINGER = (3.0, 10.0)  # um
-BLEED_FINGER = (2.2, 12.0)
-MIN_L = 0.56
 
 
 class SizerError(Exception):
@@ -86,13 +83,8 @@ class Sizing:
 
 
 def pair_fingers(width):
-    """Even finger count near 5 um a finger, inside the generator's finger limits."""
-    nf = max(2, 2 * round(width / 5.0 / 2))
-    while width / nf < PAIR_FINGER[0] and nf > 2:
-        nf -= 2
-    while width / nf > PAIR_FINGER[1]:
-        nf += 2
-    return nf
+    """Even finger count near 5 um a finger; layout/limits.py judges the finger it gives."""
+    return max(2, 2 * round(width / 5.0 / 2))
 
 
 # name, low, high, whole number
@@ -101,9 +93,9 @@ BOUNDS = (
     ("tail_finger_w", 1.0, 6.0, False),
     ("tail_l", 1.0, 8.0, False),
     ("pair_w", 12.0, 80.0, False),
-    ("pair_l", MIN_L, 3.0, False),
+    ("pair_l", drawable.STRAP_L_MIN, 3.0, False),
     ("bleed_fingers", 2, 10, True),      # pairs of fingers
-    ("bleed_finger_w", BLEED_FINGER[0], BLEED_FINGER[1], False),
+    ("bleed_finger_w", 2.2, 12.0, False),   # MPREF takes the same finger
     ("bleed_l", 1.0, 8.0, False),
     ("unit_l", 2.0, 10.0, False),
     ("load_units", 6, 24, True),
@@ -172,24 +164,6 @@ def make_design(sizing, chosen_spec, path="<sized>"):
         amp_tail=design.Mos(*AMP_TAIL, 1),
         amp_ref=design.Mos(*AMP_REF, 1),
     )
-
-
-def check_layout_limits(chosen):
-    """Sizes the layout generator draws wrongly or not at all (pending layout generator row)."""
-    problems = []
-    for name, mos in (("pair", chosen.pair), ("tail", chosen.tail), ("bleed", chosen.bleed)):
-        if mos.l < MIN_L:
-            problems.append(f"{name} L {mos.l} um is below {MIN_L} um, which gets no gate contact")
-    if chosen.pair.finger_w < PAIR_FINGER[0]:
-        problems.append(f"pair finger {chosen.pair.finger_w:.2f} um is below {PAIR_FINGER[0]} um")
-    if chosen.bleed.finger_w < BLEED_FINGER[0]:
-        problems.append(f"bleed finger {chosen.bleed.finger_w:.2f} um is below {BLEED_FINGER[0]} um")
-    if chosen.tail.finger_w > chosen.pair.finger_w + 1e-9:
-        problems.append("a tail finger wider than the pair finger crosses the folder's ring")
-    for name, mos in (("pair", chosen.pair), ("bleed", chosen.bleed)):
-        if mos.nf % 2:
-            problems.append(f"the {name} needs an even finger count")
-    return problems
 
 
 # QUICK MODEL
@@ -547,7 +521,7 @@ def quick_figures(chosen, models, factors, chosen_spec):
     except area.AreaError:
         size = math.inf
     return Figures(slope, sigma, bandwidth, hot, tail_room, top_room, bleed_room, error_hard,
-                   error_ends, supply, size, tuple(check_layout_limits(chosen)))
+                   error_ends, supply, size, tuple(drawable.check(chosen)))
 
 
 # SEARCH
@@ -590,6 +564,9 @@ class Search:
                 hard.append("supply_current")
             if figures.area > self.limits["area"] - RESERVE:
                 hard.append("area")
+            # A sizing the layout generator refuses is kept out of the leaders and the reports,
+            # but its score is not raised: a penalty here moves the seeded search, and so the
+            # committed sizing, to another sizing.
             if figures.layout:
                 hard.append("layout")
             if figures.error_hard > self.limits["error"] - ERROR_MARGIN:
@@ -606,7 +583,6 @@ class Search:
                 penalty += PENALTY + 100 * (figures.supply / self.limits["supply"] - 1 + SUPPLY_MARGIN)
             if "area" in hard:
                 penalty += PENALTY + (figures.area - self.limits["area"] + RESERVE) / 100
-            penalty += PENALTY * len(figures.layout)
             if "error" in hard:
                 penalty += PENALTY + 10 * (figures.error_hard - self.limits["error"] + ERROR_MARGIN)
             found = Candidate(sizing, figures, tuple(hard), ratios, score + penalty)
@@ -899,6 +875,15 @@ def _hard_errors(found, limits):
     return sorted(missed)
 
 
+def drawn_leaders(ranked):
+    """The leaders that the layout generator draws, in their order."""
+    drawn = [found for found in ranked if "layout" not in found.hard]
+    if not drawn:
+        refused = ranked[0].figures.layout if ranked and ranked[0].figures else ("no leader",)
+        raise SizerError("the layout generator refuses every leading sizing: " + "; ".join(refused))
+    return drawn
+
+
 def size(chosen_spec, folder, jobs=2, generations=GENERATIONS, population=POPULATION, report=print):
     started = time.monotonic()
     limits = limits_of(chosen_spec)
@@ -945,7 +930,7 @@ def size(chosen_spec, folder, jobs=2, generations=GENERATIONS, population=POPULA
     # the error rows that bind are held by the full model, best candidates first
     tries = []
     chosen = measured = None
-    for found in ranked[:TRIES]:
+    for found in drawn_leaders(ranked)[:TRIES]:
         trial = make_design(found.sizing, chosen_spec)
         try:
             values = full(trial, folder, corner_list, jobs=jobs)

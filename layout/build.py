@@ -5,7 +5,7 @@ import time
 import klayout.db as db
 
 from gerfold import circuit, design
-from layout import route
+from layout import limits, route
 
 # met2 pin and label layers, for a block written on its own
 MET2_PIN = (69, 16)
@@ -19,13 +19,13 @@ RING = 600
 # BLOCKS
 
 def draw_blocks(layout, chosen, devices):
-    from layout import mos, resistors
+    from layout import bias, mos, resistors
     return {
         "ladder": [(resistors.ladder_block(layout, chosen, devices), {})],
         "folder": [(mos.folder_block(layout, chosen, devices), {}),
                    (resistors.load_block(layout, chosen, devices), {})],
         "interpolator": [(resistors.interpolator_block(layout, chosen, devices), {})],
-        "bias": [(mos.bias_block(layout, chosen, devices), {})],
+        "bias": [(bias.bias_block(layout, chosen, devices), {})],
     }
 
 
@@ -138,10 +138,10 @@ def build(layout, chosen, blocks):
 
 def bias_alone(chosen, devices, gds):
     """The bias block as a cell of its own, every port labelled on its met2 pin."""
-    from layout import mos
+    from layout import bias
     layout = db.Layout()
     layout.dbu = 0.001
-    block = mos.bias_block(layout, chosen, devices)
+    block = bias.bias_block(layout, chosen, devices)
     for net in circuit.BIAS_PORTS:
         pin = block.box(net)
         block.cell.shapes(layout.layer(*MET2_PIN)).insert(pin)
@@ -161,7 +161,15 @@ def main():
     options = parser.parse_args()
 
     started = time.time()
-    chosen = design.load(options.design)
+    try:
+        chosen = design.load(options.design)
+        limits.refuse(chosen)
+    except (design.DesignError, limits.LimitError) as error:
+        # an older layout left beside a refused design would be taken for its layout
+        for path in (options.gds, options.bias):
+            if path and os.path.exists(path):
+                os.remove(path)
+        raise SystemExit(f"{options.design}: not drawn\n{error}")
     devices = os.path.abspath(options.devices)
     os.makedirs(devices, exist_ok=True)
     os.environ["GERFOLD_DEVICES"] = devices

@@ -57,114 +57,6 @@ def add_via(cell, layout, x, y):
     add_box(cell, layout, MET2, x - pad, y - pad, x + pad, y + pad)
 
 
-# BIAS
-
-WELL = 180         # n-well round the n+ ring
-WELL_GAP = 300     # n-well to the p+ ring
-IMPLANT = 125      # psdm beyond a p+ ring
-NPC_GAP = 270      # between devices that face each other with their gate contacts
-LINE = 320         # met2 tracks, as wide as a via1 pad
-# met2 tracks of the bias block, from its centre line
-AMP_Y = 300
-MIR_Y = -600
-PBIAS_Y = -1500
-PD_Y = 1200
-VDD_Y = 2500       # the VDD pin on the left edge
-X_LIFT = 200       # X runs this far inside the shortest strip that it meets
-TAIL_DROP = 500    # TAIL stays this far below the NBIAS pad
-
-
-class Turned:
-    """A single-finger device turned by 90 degrees, so that its strips run along x."""
-
-    def __init__(self, top, layout, cell, left, bottom):
-        box = db.Trans(db.Trans.R90, 0, 0) * cell.bbox()
-        self.trans = db.Trans(db.Trans.R90, db.Vector(left - box.left, bottom - box.bottom))
-        top.insert(db.CellInstArray(cell.cell_index(), self.trans))
-        self.box = self.trans * cell.bbox()
-        boxes = [s.bbox() for s in cell.shapes(layout.layer(*LI1)).each()]
-        self.strips = sorted((self.trans * b for b in boxes if b.height() > b.width()),
-                             key=lambda b: b.center().y)
-        self.pads = sorted((self.trans * b for b in boxes if b.width() >= b.height()),
-                           key=lambda b: b.center().x)
-        self.x = self.box.center().x
-
-
-def _line(cell, layout, x0, y0, x1, y1):
-    """A met2 line of the block between two points on one axis."""
-    half = LINE // 2
-    add_box(cell, layout, MET2, min(x0, x1) - half, min(y0, y1) - half,
-            max(x0, x1) + half, max(y0, y1) + half)
-
-
-def _pad_via(cell, layout, x, y):
-    """mcon, met1, via1 and met2 on an li1 gate pad or resistor head."""
-    add_box(cell, layout, MCON, x - 85, y - 85, x + 85, y + 85)
-    add_via(cell, layout, x, y)
-
-
-def _on_strip(row, x, y, name):
-    if abs(y - row.y) > row.strip_half - 160:
-        raise ValueError(f"bias: the {name} track misses the strip it should reach")
-    return x
-
-
-def bias_shape(chosen):
-    """Devices of the bias block as (key, model, Mos, fingers), and the check on their fingers."""
-    for name, mos in (("nsink", chosen.nsink), ("pref", chosen.pref), ("amp_in", chosen.amp_in),
-                      ("amp_load", chosen.amp_load), ("amp_tail", chosen.amp_tail),
-                      ("amp_ref", chosen.amp_ref)):
-        if mos.nf != 1:
-            raise ValueError(f"bias devices are drawn with one finger, {name} has nf {mos.nf}")
-    return [("pref", chosen.pref, 1), ("pref", chosen.pref, 2), ("load", chosen.amp_load, 2),
-            ("in", chosen.amp_in, 1), ("in", chosen.amp_in, 2), ("sink", chosen.nsink, 1),
-            ("tail", chosen.amp_tail, 1), ("ref", chosen.amp_ref, 1)]
-
-
-def _bias_check(schematic):
-    """The drawn wiring holds only for the bias cell as circuit.bias describes it."""
-    expected = {"MNI": ("IBIAS", "IBIAS", "VSS"), "MNT": ("TAIL", "IBIAS", "VSS"),
-                "MA1": ("AMP", "X", "TAIL"), "MA2": ("MIR", "REFLO", "TAIL"),
-                "MPL1": ("MIR", "MIR", "VDD"), "MPL2": ("AMP", "MIR", "VDD"),
-                "MNS": ("PD", "NBIAS", "VSS"), "MPD": ("PD", "PD", "VDD"), "MP": ("X", "PD", "VDD"),
-                "MNSINK": ("PBIAS", "NBIAS", "VSS"), "MPREF": ("PBIAS", "PBIAS", "VDD")}
-    drawn = {d.name: tuple(d.pins[p] for p in "DGS") for d in schematic.devices if "D" in d.pins}
-    if drawn != expected:
-        raise ValueError("the bias cell does not match the drawn bias block")
-
-
-def _bias_devices(layout, chosen, devices):
-    """Generated cells of the bias devices, in the order of bias_shape."""
-    entries = []
-    for prefix, mos, count in bias_shape(chosen):
-        name = f"bias_{prefix}_w{mos.finger_w:g}_l{mos.l:g}_nf{count}".replace(".", "p")
-        entries.append((name, mos.model, _settings(mos, count)))
-    generate(devices, entries)
-    return [read_device(layout, devices, e[0]) for e in entries]
-
-
-def _bias_string(layout, chosen, devices, schematic):
-    """RB in one row from X to REFBOT, a dummy unit at each end, without pins."""
-    from layout import resistors
-
-    unit = resistors.Unit(layout, chosen, devices)
-    strings = [d for d in schematic.devices if d.kind == "resistor"]
-    nodes = resistors._chain(strings, "X")
-    array = resistors.Array(layout, "res_bias", unit, 1, len(strings) + 2)
-    array.heads.update(resistors._serpentine(nodes, [(0, c) for c in range(1, len(strings) + 1)]))
-    array.draw([])
-    return array
-
-
-def _turned_diode(cell, layout, device):
-    """The lower strip of a turned device to its right gate contact, on met1."""
-    pad, strip = device.pads[1], device.strips[0]
-    x, y = pad.center().x, strip.center().y
-    add_box(cell, layout, MCON, x - 85, pad.bottom, x + 85, pad.bottom + 170)
-    add_box(cell, layout, MET1, x - 145, y - 115, x + 145, pad.bottom + 230)
-    add_box(cell, layout, MET1, strip.right - 200, y - 115, x + 115, y + 115)
-
-
 # FOLDER CORE
 
 BAND = 500         # tap rings
@@ -197,7 +89,7 @@ class Row:
         return self.cell.bbox_per_layer(layout.layer(*implant)).top
 
 
-def _settings(mos, count):
+def settings(mos, count):
     return {"w": f"{mos.finger_w:g}", "l": f"{mos.l:g}", "nf": count,
             "guard": 0, "full_metal": 1, "viagate": 0}
 
@@ -222,7 +114,7 @@ def _strip_owners(fingers, source_parity):
     return owners
 
 
-def _gate_strap(cell, layout, pads, left, right):
+def gate_strap(cell, layout, pads, left, right):
     """Contacts on the given poly pads and a met1 strap along them from left to right."""
     y = pads[0].center().y
     for pad in pads:
@@ -247,7 +139,7 @@ def _track(cell, layout, y, left, right):
     add_box(cell, layout, MET2, left, y - TRACK // 2, right, y + TRACK // 2)
 
 
-def _tap_ring(cell, layout, outer, implant):
+def tap_ring(cell, layout, outer, implant):
     """Tap ring on li1 and met1 inside the box outer; its implant grows 125 nm round it."""
     inner = outer.enlarged(-BAND, -BAND)
     band = db.Region(outer) - db.Region(inner)
@@ -274,7 +166,7 @@ def _tap_ring(cell, layout, outer, implant):
     return line
 
 
-def _pin(cell, layout, pins, net, x, y):
+def pin(cell, layout, pins, net, x, y):
     """A 600 nm met2 pin box centred at (x, y)."""
     add_box(cell, layout, MET2, x - 300, y - 300, x + 300, y + 300)
     pins.setdefault(net, []).append(db.Box(x - 300, y - 300, x + 300, y + 300))
@@ -297,7 +189,7 @@ def folder_block(layout, chosen, devices):
     for prefix, mos, count in (("pair", pair, 2 * pair.nf), ("pair", pair, 1),
                                ("tail", tail, tail.nf), ("tail", tail, 1),
                                ("bleed", bleed, 2 * bleed.nf), ("bleed", bleed, 1)):
-        entries.append((name(prefix, mos, count), mos.model, _settings(mos, count)))
+        entries.append((name(prefix, mos, count), mos.model, settings(mos, count)))
     generate(devices, entries)
     (pair_cell, pair_dummy, tail_cell, tail_dummy,
      bleed_cell, bleed_dummy) = (read_device(layout, devices, e[0]) for e in entries)
@@ -375,13 +267,13 @@ def folder_block(layout, chosen, devices):
 
         # gates: VIN on the top pads, the reference on the bottom ones
         ends = [p for p, f in zip(row.top_pads, fingers) if f == 0]
-        top_straps[vin] = _gate_strap(cell, layout, ends, bus_x[vin] - BUS // 2, ends[-1].right)
+        top_straps[vin] = gate_strap(cell, layout, ends, bus_x[vin] - BUS // 2, ends[-1].right)
         inner = [p for p, f in zip(row.bottom_pads, fingers) if f == 1]
-        ref_y = _gate_strap(cell, layout, inner, ref_x - 160, inner[-1].right)
+        ref_y = gate_strap(cell, layout, inner, ref_x - 160, inner[-1].right)
         add_via(cell, layout, ref_x, ref_y)
         ref = ref_device.pins["G"]
         add_box(cell, layout, MET2, 0, ref_y - 160, ref_x, ref_y + 160)
-        _pin(cell, layout, pins, ref, 300, ref_y)
+        pin(cell, layout, pins, ref, 300, ref_y)
 
         # drains to the output buses on tracks of equal length, sources to the tail
         for device, net in enumerate(drains):
@@ -392,13 +284,13 @@ def folder_block(layout, chosen, devices):
             left = bus_x[net] - 160
             if output_rows[net] == k:
                 left = 0
-                _pin(cell, layout, pins, net, 300, drain_y[device])
+                pin(cell, layout, pins, net, 300, drain_y[device])
             _track(cell, layout, drain_y[device], left, row.strips[-1] + 160)
         if k == vin_row:
             vin_y = y + 2 * third
             add_via(cell, layout, bus_x[vin], vin_y)
             add_box(cell, layout, MET2, 0, vin_y - 160, bus_x[vin], vin_y + 160)
-            _pin(cell, layout, pins, vin, 300, vin_y)
+            pin(cell, layout, pins, vin, 300, vin_y)
         sources = [x for x, o in zip(row.strips, pair_owners) if o is None]
         tail_drains = [x for x, o in zip(tails.strips, tail_owners) if o == 0]
         tail_sources = [x for x, o in zip(tails.strips, tail_owners) if o is None]
@@ -407,7 +299,7 @@ def folder_block(layout, chosen, devices):
         _track(cell, layout, source_y, sources[0] - 160, tail_drains[-1] + 160)
 
         # tail gate to NBIAS, tail sources and dummies to VSS
-        top_straps[nbias] = _gate_strap(cell, layout, tails.top_pads,
+        top_straps[nbias] = gate_strap(cell, layout, tails.top_pads,
                                         tails.top_pads[0].left, nbias_x + BUS // 2)
         for x in tail_sources:
             add_via(cell, layout, x, supply_y)
@@ -425,14 +317,14 @@ def folder_block(layout, chosen, devices):
             nbias_x + BUS // 2, top_straps[nbias] + 115)
     add_via(cell, layout, nbias_x, low_via)
     add_box(cell, layout, MET2, nbias_x - 160, 300, nbias_x + 160, low_via)
-    _pin(cell, layout, pins, nbias, nbias_x, 300)
+    pin(cell, layout, pins, nbias, nbias_x, 300)
 
     # NMOS GUARD RING
-    _tap_ring(cell, layout, db.Box(ring_left, ring_left, ring_right, ring_top), PSDM)
+    tap_ring(cell, layout, db.Box(ring_left, ring_left, ring_right, ring_top), PSDM)
     x = (pair_left + pair_right) // 2 // 5 * 5
     for dx in (-230, 230):
         add_via(cell, layout, x + dx, ring_left + BAND // 2)
-    _pin(cell, layout, pins, vss, x, 300)
+    pin(cell, layout, pins, vss, x, 300)
     stripe = db.Box(ring_left + BAND, stripe_y - 145, ring_right - BAND, stripe_y + 145)
     for layer in (TAP, LI1):
         cell.shapes(layout.layer(*layer)).insert(stripe)
@@ -454,7 +346,7 @@ def folder_block(layout, chosen, devices):
     bleed_right = bleed_left + diff_width(bleed_cell)
     nring_right = bleed_right + DIFF_GAP + diff_width(bleed_dummy) + CLEAR + BAND
     add_box(cell, layout, NWELL, nring_left - 180, well_bottom, nring_right + 180, well_top)
-    line = _tap_ring(cell, layout, db.Box(nring_left, nring_bottom, nring_right, nring_top), NSDM)
+    line = tap_ring(cell, layout, db.Box(nring_left, nring_bottom, nring_right, nring_top), NSDM)
 
     bleed_row = Row(cell, layout, bleed_cell, bleed_left, bleed_y)
     bleed_dummies = [Row(cell, layout, bleed_dummy, dummy_left, bleed_y),
@@ -491,213 +383,15 @@ def folder_block(layout, chosen, devices):
 
     # PBIAS on the top pads, out through the top of the ring
     pads = bleed_row.top_pads
-    strap_y = _gate_strap(cell, layout, pads, pads[0].left, pads[-1].right)
+    strap_y = gate_strap(cell, layout, pads, pads[0].left, pads[-1].right)
     x = pads[len(pads) // 2].center().x
     add_via(cell, layout, x, strap_y)
     add_box(cell, layout, MET2, x - 160, strap_y, x + 160, well_top - 300)
-    _pin(cell, layout, pins, pbias, x, well_top - 300)
+    pin(cell, layout, pins, pbias, x, well_top - 300)
 
     x = (line.right - 2000) // 5 * 5
     for dx in (-230, 230):
         add_via(cell, layout, x + dx, line.top)
-    _pin(cell, layout, pins, vdd, x, well_top - 300)
-
-    return Block(cell, pins)
-
-
-def bias_block(layout, chosen, devices):
-    from gerfold import circuit
-
-    schematic = circuit.bias(chosen)
-    _bias_check(schematic)
-
-    (pref_cell, mirror_cell, load_cell, dummy_cell, pair_cell, sink_cell,
-     tail_cell, ref_cell) = _bias_devices(layout, chosen, devices)
-    array = _bias_string(layout, chosen, devices, schematic)
-
-    # HEIGHT
-    # the PMOS row in its well, the NMOS ring, the string with the IBIAS ring above it
-    pmos_half = max(c.bbox().top for c in (pref_cell, mirror_cell, load_cell))
-    sink_half = sink_cell.bbox().top
-    turned_height = max(c.bbox().width() for c in (tail_cell, ref_cell))
-    string_height = array.outline.height()
-    height = max(2 * (WELL + BAND + CLEAR + pmos_half),
-                 2 * (IMPLANT + BAND + CLEAR) + max(2 * pair_cell.bbox().top,
-                                                    4 * sink_half + NPC_GAP),
-                 string_height + 2 * (BAND + CLEAR) + turned_height,
-                 string_height)
-    height = (height + 9) // 10 * 10
-    y0 = height // 2
-
-    cell = layout.create_cell("bias")
-    pins = {}
-
-    # PMOS ROW
-    # MPREF, then MPD and MP on one diffusion, then MPL1 and MPL2
-    left = WELL + BAND + CLEAR
-    pmos = []
-    for c in (pref_cell, mirror_cell, load_cell):
-        pmos.append(Row(cell, layout, c, left, y0))
-        left = pmos[-1].right + DIFF_GAP
-    pref, mirror, load = pmos
-    nring = db.Box(WELL, y0 - pmos_half - CLEAR - BAND, load.right + CLEAR + BAND,
-                   y0 + pmos_half + CLEAR + BAND)
-    nwell = nring.enlarged(WELL, WELL)
-    add_box(cell, layout, NWELL, nwell.left, nwell.bottom, nwell.right, nwell.top)
-    _tap_ring(cell, layout, nring, NSDM)
-    # psdm across each gap, as high as the lower of its two devices
-    for a, b in zip(pmos, pmos[1:]):
-        implant = min(row.implant_half(layout, PSDM) for row in (a, b))
-        add_box(cell, layout, PSDM, a.right, y0 - implant, b.left, y0 + implant)
-
-    # NMOS ROW
-    # the lvt pair between its dummies, then MNS over MNSINK with their gates facing
-    ring_left = nwell.right + WELL_GAP
-    left = ring_left + BAND + CLEAR
-    dummies = [Row(cell, layout, dummy_cell, left, y0)]
-    pair = Row(cell, layout, pair_cell, dummies[0].right + DIFF_GAP, y0)
-    dummies.append(Row(cell, layout, dummy_cell, pair.right + DIFF_GAP, y0))
-    offset = sink_half + NPC_GAP // 2
-    sink_left = dummies[1].right + VT_GAP
-    mns = Row(cell, layout, sink_cell, sink_left, y0 + offset)
-    msink = Row(cell, layout, sink_cell, sink_left, y0 - offset)
-    ring_right = mns.right + CLEAR + BAND
-    _tap_ring(cell, layout, db.Box(ring_left, IMPLANT, ring_right, height - IMPLANT), PSDM)
-    implant = pair_cell.bbox_per_layer(layout.layer(*NSDM)).top
-    add_box(cell, layout, NSDM, dummies[0].left - 125, y0 - implant, mns.right + 125, y0 + implant)
-
-    # STRING
-    # its ring shares the right side of the NMOS ring
-    shift = db.Vector(ring_right - array.ring_out.left, -array.outline.bottom)
-    cell.insert(db.CellInstArray(array.cell.cell_index(), db.Trans(shift)))
-    string_top = array.ring_out.top + shift.y
-
-    # IBIAS RING
-    # MNT and MNI turned, over the string
-    left = ring_right + BAND + CLEAR
-    bottom = string_top + BAND + CLEAR
-    mnt = Turned(cell, layout, tail_cell, left, bottom)
-    mni = Turned(cell, layout, ref_cell, mnt.box.right + NPC_GAP, bottom)
-    small = db.Box(ring_right, string_top, mni.box.right + CLEAR + BAND, height - IMPLANT)
-    _tap_ring(cell, layout, small, PSDM)
-    width = max(array.outline.right + shift.x, small.right + IMPLANT)
-
-    # DIODES
-    for row in pmos:
-        y = _gate_strap(cell, layout, row.top_pads, row.strips[0] - 115, row.top_pads[-1].right)
-        add_box(cell, layout, MET1, row.strips[0] - 115, y0 + row.strip_half - 100,
-                row.strips[0] + 115, y + 115)
-    _turned_diode(cell, layout, mni)
-
-    # GATES
-    # NBIAS across the facing pads of MNS and MNSINK, IBIAS across those of MNT and MNI
-    upper, lower = mns.bottom_pads[0], msink.top_pads[0]
-    add_box(cell, layout, LI1, upper.left, lower.bottom, upper.right, upper.top)
-    a, b = mnt.pads[1], mni.pads[0]
-    bottom, top = max(a.bottom, b.bottom), min(a.top, b.top)
-    if top - bottom < 170:
-        raise ValueError("bias: the gate contacts of MNT and MNI do not face each other")
-    add_box(cell, layout, LI1, a.left, bottom, b.right, top)
-
-    # SUPPLIES
-    # PMOS sources down to the n+ ring, NMOS sources and dummies to the p+ rings
-    inner = nring.bottom + BAND
-    for row, k in ((pref, 1), (mirror, 1), (load, 1)):
-        x = row.strips[k]
-        add_box(cell, layout, MET1, x - 115, inner, x + 115, y0 - row.strip_half + 115)
-    for row in dummies:
-        pad = row.top_pads[0]
-        add_box(cell, layout, LI1, row.strips[0] - 85, pad.bottom - 400, row.strips[-1] + 85,
-                pad.top)
-        for x in row.strips:
-            add_box(cell, layout, MET1, x - 115, IMPLANT + BAND, x + 115, y0 - row.strip_half + 115)
-    x = msink.strips[1]
-    add_box(cell, layout, MET1, x - 115, IMPLANT + BAND, x + 115, msink.y - msink.strip_half + 115)
-    x = mns.strips[1]
-    add_box(cell, layout, MET1, x - 115, mns.y + mns.strip_half - 115, x + 115,
-            height - IMPLANT - BAND)
-    for device in (mnt, mni):
-        strip = device.strips[1]
-        add_box(cell, layout, MET1, device.x - 115, strip.center().y, device.x + 115,
-                height - IMPLANT - BAND)
-
-    # TRACKS
-    shortest = min(row.strip_half for row in pmos + [pair])
-    y_x = y0 - shortest + X_LIFT
-    tracks = {"AMP": (y0 + AMP_Y, [(load, 2), (pair, 2)]),
-              "MIR": (y0 + MIR_Y, [(load, 0), (pair, 0)]),
-              "PBIAS": (y0 + PBIAS_Y, [(pref, 0), (msink, 0)]),
-              "PD": (y0 + PD_Y, [(mirror, 0), (mns, 0)]),
-              "X": (y_x, [(mirror, 2)])}
-    ends = {}
-    for net, (y, strips) in tracks.items():
-        xs = [_on_strip(row, row.strips[k], y, net) for row, k in strips]
-        for x in xs:
-            add_via(cell, layout, x, y)
-        ends[net] = [y, min(xs), max(xs)]
-    for net in ("AMP", "PBIAS"):
-        ends[net][1] = LINE // 2
-        pins[net] = [db.Box(0, ends[net][0] - 300, 600, ends[net][0] + 300)]
-        box = pins[net][0]
-        add_box(cell, layout, MET2, box.left, box.bottom, box.right, box.top)
-
-    # X from MP to the gate of MA1 and the top of the string
-    pad = pair.bottom_pads[1]
-    x = pad.center().x
-    _pad_via(cell, layout, x, pad.center().y)
-    _line(cell, layout, x, pad.center().y, x, y_x)
-    row, column, side = next(k for k, net in array.heads.items() if net == "X")
-    x = array.x(column) + shift.x
-    slot = min((y + shift.y for y in array.slots(row, side)), key=lambda y: abs(y - y_x))
-    add_box(cell, layout, MCON, x - 85, slot - 85, x + 85, slot + 85)
-    add_box(cell, layout, MET1, x - 115, min(slot, y_x) - 160, x + 115, max(slot, y_x) + 160)
-    add_via(cell, layout, x, y_x)
-    ends["X"][2] = x
-
-    # TAIL from the pair's sources to MNT
-    strip = mnt.strips[0]
-    y_tail = strip.center().y
-    y = min(y_tail, mns.top_pads[0].center().y - TAIL_DROP, y0 + pair.strip_half - X_LIFT)
-    if y < y0 + PD_Y + 600:
-        raise ValueError("bias: no room for the TAIL track above PD")
-    add_via(cell, layout, _on_strip(pair, pair.strips[1], y, "TAIL"), y)
-    add_via(cell, layout, mnt.x, y_tail)
-    _line(cell, layout, mnt.x, y_tail, mnt.x, y)
-    ends["TAIL"] = [y, pair.strips[1], mnt.x]
-
-    for y, x0, x1 in ends.values():
-        _line(cell, layout, x0, y, x1, y)
-
-    # PINS ON THE TOP EDGE
-    # REFLO on the gate of MA2, NBIAS on the gate of MNS, IBIAS from the drain of MNI
-    for net, point, stack in (("REFLO", pair.top_pads[0].center(), True),
-                              ("NBIAS", mns.top_pads[0].center(), True),
-                              ("IBIAS", mni.strips[0].center(), False)):
-        x, y = (mni.x, point.y) if net == "IBIAS" else (point.x, point.y)
-        if stack:
-            _pad_via(cell, layout, x, y)
-        else:
-            add_via(cell, layout, x, y)
-        add_box(cell, layout, MET2, x - LINE // 2, y, x + LINE // 2, height)
-        _pin(cell, layout, pins, net, x, height - 300)
-
-    # REFBOT out of the right edge
-    row, column, side = next(k for k, net in array.heads.items() if net == "REFBOT")
-    x = array.x(column) + shift.x
-    y = array.slots(row, side)[0] + shift.y
-    _pad_via(cell, layout, x, y)
-    add_box(cell, layout, MET2, x - LINE // 2, y - LINE // 2, width, y + LINE // 2)
-    _pin(cell, layout, pins, "REFBOT", width - 300, y)
-
-    # VSS on the bottom side of the p+ ring, VDD on the left side of the n+ ring
-    x, y = msink.x // 5 * 5, IMPLANT + BAND // 2
-    for dx in (-230, 230):
-        add_via(cell, layout, x + dx, y)
-    add_box(cell, layout, MET2, x - 300, 0, x + 300, y + 160)
-    _pin(cell, layout, pins, "VSS", x, 300)
-    x, y = nring.left + BAND // 2, y0 + VDD_Y
-    for dy in (-230, 230):
-        add_via(cell, layout, x, y + dy)
-    _pin(cell, layout, pins, "VDD", 300, y)
+    pin(cell, layout, pins, vdd, x, well_top - 300)
 
     return Block(cell, pins)

@@ -332,7 +332,7 @@ class Array:
         raise ValueError(f"{self.cell.name}: no room for the VSS pin")
 
 
-def _serpentine(nodes, slots):
+def serpentine(nodes, slots):
     """Heads of the units between successive nodes, laid on the slots in order.
 
     Consecutive slots must sit side by side in a row, or one above the other where a
@@ -348,7 +348,7 @@ def _serpentine(nodes, slots):
     return heads
 
 
-def _chain(devices, start, first=None):
+def chain(devices, start, first=None):
     """Nets along a string or ring of two-terminal devices, from start."""
     left = list(devices)
     nets, net = [start], start
@@ -395,10 +395,10 @@ def _shape(unit, units, aspect, halves=1):
 def ladder_block(layout, chosen, devices):
     unit = Unit(layout, chosen, devices)
     cell = circuit.ladder(chosen)
-    nodes = _chain(cell.devices, "REFBOT")
+    nodes = chain(cell.devices, "REFBOT")
     rows, columns = _shape(unit, len(cell.devices), 0.8)
     array = Array(layout, "res_ladder", unit, rows, columns + 2)
-    array.heads.update(_serpentine(nodes, _rows_of(range(rows), 1, columns)))
+    array.heads.update(serpentine(nodes, _rows_of(range(rows), 1, columns)))
     return array.draw(cell.ports)
 
 
@@ -432,7 +432,7 @@ def interpolator_block(layout, chosen, devices):
     cell = circuit.interpolator(chosen)
     # round the ring from AP through IP, so AN comes half way
     first = next(d for d in cell.devices if d.pins["P"] == "AP")
-    nodes = _chain(cell.devices, "AP", first)[:-1]
+    nodes = chain(cell.devices, "AP", first)[:-1]
     half = len(nodes) // 2
     if nodes[half] != "AN":
         raise ValueError("interpolator: AN is not half way round the ring from AP")
@@ -442,8 +442,8 @@ def interpolator_block(layout, chosen, devices):
 
     array = Array(layout, "res_interpolator", unit, rows, width)
     slots = _rows_of(range(rows), 1, columns)
-    array.heads.update(_serpentine(nodes[:half + 1], slots))
-    turned = _serpentine(nodes[half:] + nodes[:1], slots)
+    array.heads.update(serpentine(nodes[:half + 1], slots))
+    turned = serpentine(nodes[half:] + nodes[:1], slots)
     for (row, column, side), net in turned.items():
         array.heads[(rows - 1 - row, width - 1 - column, -side)] = net
     return array.draw(cell.ports)

@@ -10,7 +10,7 @@ import pytest
 
 from cases import area_record
 from gerfold import area, design
-from layout import build
+from layout import build, cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -190,8 +190,8 @@ def test_area_grows_with_load_units(chosen):
 
 
 def test_magic_grid_rounds_halves_up():
-    assert area._grid(2.0225) == 2025
-    assert area._grid(2.02249) == 2020
+    assert cells.grid(2.0225) == 2025
+    assert cells.grid(2.02249) == 2020
 
 
 # KIT RULES
@@ -214,24 +214,24 @@ def test_generator_rules_match_kit():
     magic = Path(pdk) / "sky130A" / "libs.tech" / "magic"
     tcl = (magic / "sky130A.tcl").read_text()
     rules = dict(re.findall(r"dict set ruleset (\w+)\s+([0-9.]+)", tcl))
-    assert round(float(rules["contact_size"]) * 1000) == area.CONTACT
-    assert round(float(rules["diff_surround"]) * 1000) == area.DIFF_SURROUND
-    assert round(float(rules["poly_surround"]) * 1000) == area.POLY_SURROUND
-    assert round(float(rules["gate_to_diffcont"]) * 1000) == area.GATE_TO_DIFFCONT
-    assert round(float(rules["gate_to_polycont"]) * 1000) == area.GATE_TO_POLYCONT["n"]
-    assert round(float(rules["sub_surround"]) * 1000) == area.SUB_SURROUND
+    assert round(float(rules["contact_size"]) * 1000) == cells.CONTACT
+    assert round(float(rules["diff_surround"]) * 1000) == cells.DIFF_SURROUND
+    assert round(float(rules["poly_surround"]) * 1000) == cells.POLY_SURROUND
+    assert round(float(rules["gate_to_diffcont"]) * 1000) == cells.GATE_TO_DIFFCONT
+    assert round(float(rules["gate_to_polycont"]) * 1000) == cells.GATE_TO_POLYCONT["n"]
+    assert round(float(rules["sub_surround"]) * 1000) == cells.SUB_SURROUND
 
     pfet = _procedure(tcl, "sky130_fd_pr__pfet_01v8_draw")
-    assert _setting(pfet, "gate_to_polycont") == area.GATE_TO_POLYCONT["p"]
+    assert _setting(pfet, "gate_to_polycont") == cells.GATE_TO_POLYCONT["p"]
     for name in ("sky130_fd_pr__nfet_01v8_draw", "sky130_fd_pr__nfet_01v8_lvt_draw",
                  "sky130_fd_pr__pfet_01v8_draw"):
         body = _procedure(tcl, name)
-        assert _setting(body, "min_effl") == area.MIN_EFFL
+        assert _setting(body, "min_effl") == cells.MIN_EFFL
     for model in design.RESISTORS:
         body = _procedure(tcl, f"{model}_draw")
-        assert _setting(body, "l_delta") == area.L_DELTA
-        assert _setting(body, "res_to_endcont") == area.RES_TO_ENDCONT
-        assert _setting(body, "end_contact_size") == area.END_CONTACT
+        assert _setting(body, "l_delta") == cells.L_DELTA
+        assert _setting(body, "res_to_endcont") == cells.RES_TO_ENDCONT
+        assert _setting(body, "end_contact_size") == cells.END_CONTACT
 
     tech = (magic / "sky130A.tech").read_text()
     gds = tech[tech.index("style gdsii"):tech.index("style drc")]

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from gerfold import budget, design, sizer, spec as specs
+from layout import limits
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -44,7 +45,7 @@ def test_bias_string_length_rounds_to_the_nearer_unit():
     assert sizer.bias_units(40.51 * sizer.FINGER_CURRENT * unit, 4.11, 0.69) == 41
 
 
-def test_every_drawn_pair_finger_is_on_the_grid_and_inside_the_generator_limits():
+def test_every_drawn_pair_finger_is_on_the_grid():
     rng = random.Random(7)
     for _ in range(500):
         vector = [rng.uniform(low, high) for _, low, high, _ in sizer.BOUNDS]
@@ -52,7 +53,6 @@ def test_every_drawn_pair_finger_is_on_the_grid_and_inside_the_generator_limits(
         finger = sizing.pair_w / sizing.pair_nf
         assert sizing.pair_nf % 2 == 0
         assert abs(finger * 100 - round(finger * 100)) < 1e-6
-        assert sizer.PAIR_FINGER[0] <= finger <= sizer.PAIR_FINGER[1]
         assert sizing.bleed_fingers % 2 == 0
 
 
@@ -74,25 +74,41 @@ def test_hand_sizes_give_the_first_slice(product):
         (first.reflo, first.unit_l, first.load_units, first.interpolator_units)
 
 
-@pytest.mark.parametrize("part, changes, inside", [
-    ("pair", {"w": 29.9, "nf": 10}, False), ("pair", {"w": 30.0, "nf": 10}, True),
-    ("bleed", {"w": 8.76, "nf": 4}, False), ("bleed", {"w": 8.8, "nf": 4}, True),
-    ("pair", {"l": 0.55}, False), ("pair", {"l": 0.56}, True),
-    ("tail", {"l": 0.55}, False),
-    ("bleed", {"nf": 5, "w": 40.0}, False),
+def test_layout_limits_come_from_the_generator(product):
+    for name in ("PAIR_FINGER", "BLEED_FINGER", "MIN_L", "check_layout_limits"):
+        assert not hasattr(sizer, name), name
+    assert sizer.drawable is limits
+    assert dict((name, low) for name, low, *_ in sizer.BOUNDS)["pair_l"] == limits.STRAP_L_MIN
+
+
+@pytest.mark.parametrize("changes, refused", [
+    ({}, None),
+    ({"tail_finger_w": 3.88}, None), ({"tail_finger_w": 3.87}, "tail: finger 3.87 um"),
+    ({"bleed_finger_w": 4.32}, None), ({"bleed_finger_w": 4.31}, "bias.pref: W 4.31 um"),
 ])
-def test_layout_limits_just_past_each_edge(product, part, changes, inside):
-    chosen = sizer.make_design(sizer.HAND, product)
-    chosen = dataclasses.replace(chosen, **{part: dataclasses.replace(getattr(chosen, part), **changes)})
-    if part == "pair" and "w" in changes:
-        chosen = dataclasses.replace(chosen, tail=dataclasses.replace(chosen.tail, w=12.0, nf=4))
-    assert (sizer.check_layout_limits(chosen) == []) is inside
+def test_sizings_the_generator_refuses(product, changes, refused):
+    # the hand sizing has 5 um pair fingers; MPREF takes the bleed finger
+    chosen = sizer.make_design(dataclasses.replace(sizer.HAND, **changes), product)
+    problems = limits.check(chosen)
+    if refused is None:
+        assert problems == []
+    else:
+        assert any(problem.startswith(refused) for problem in problems), problems
 
 
-def test_tail_finger_wider_than_the_pair_finger_is_refused(product):
-    chosen = sizer.make_design(sizer.HAND, product)
-    chosen = dataclasses.replace(chosen, tail=dataclasses.replace(chosen.tail, w=35.35, nf=7))
-    assert any("crosses" in problem for problem in sizer.check_layout_limits(chosen))
+def _leader(score, layout=()):
+    figures = _figures(layout=layout)
+    return sizer.Candidate(sizer.HAND, figures, ("layout",) if layout else (), {}, score)
+
+
+def test_refused_leaders_are_never_tried():
+    drawn, refused = _leader(2.0), _leader(1.0, ("tail: finger 1 um",))
+    for ranked in ([refused, drawn], [drawn, refused]):
+        assert sizer.drawn_leaders(ranked) == [drawn]
+    with pytest.raises(sizer.SizerError, match="refuses every leading sizing: tail: finger 1 um"):
+        sizer.drawn_leaders([refused])
+    with pytest.raises(sizer.SizerError, match="no leader"):
+        sizer.drawn_leaders([])
 
 
 # PARASITICS FROM THE EXTRACTED FIXTURE
@@ -296,7 +312,6 @@ def _search(product, monkeypatch, figures):
     ({"supply": 193.9}, ()), ({"supply": 194.1}, ("supply_current",)),
     ({"area": 14399.0}, ()), ({"area": 14401.0}, ("area",)),
     ({"error_hard": 0.849}, ()), ({"error_hard": 0.851}, ("error",)),
-    ({"layout": ("pair finger 2.9 um is below 3.0 um",)}, ("layout",)),
 ])
 def test_hard_rows_just_past_their_margin(product, monkeypatch, changes, hard):
     search = _search(product, monkeypatch, _figures(**changes))
@@ -306,6 +321,15 @@ def test_hard_rows_just_past_their_margin(product, monkeypatch, changes, hard):
                      for w in sizer.WEIGHTS.values())
     assert (found.score > worst_soft) is bool(hard)
     assert (found in search.feasible()) is not hard
+
+
+def test_refused_layout_is_hard_but_not_scored(product, monkeypatch):
+    drawn = _search(product, monkeypatch, _figures()).candidate(sizer.HAND)
+    search = _search(product, monkeypatch, _figures(layout=("pair: finger 4.39 um",)))
+    refused = search.candidate(sizer.HAND)
+    assert refused.hard == ("layout",)
+    assert refused.score == drawn.score
+    assert search.feasible() == []
 
 
 def test_best_by_family_in_both_orders(product, monkeypatch):

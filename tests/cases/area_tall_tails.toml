@@ -1,5 +1,6 @@
 # fold_slice with tail fingers taller than the pair fingers, and a bleed row
-# narrower than the NMOS rows
+# narrower than the NMOS rows; layout/limits.py refuses it now, and its record in
+# area_tall_tails.json is of the layout drawn before
 
 kit = "sky130A"
 cell = "fold_slice"

@@ -8,6 +8,8 @@ From a design file (designs/fold_slice.toml) gerfold writes xschem schematics an
 
 `make layout` also writes the bias cell on its own (build/gds/bias.gds, from the same block that the slice places), which signoff checks and extracts as a second cell for the bias cell's loop bench.
 
+`make layout` first holds every size of the design file to the generator's own limits (layout/limits.py) and exits with 1, naming each device, its size and the limit, without writing a GDS when one is past (doc/layout.rst, Limits of the generator). gerfold size reads the same limits.
+
 `make check-layout` checks the guard rings and the pair row dummies of the built GDS with a KLayout script of our own (doc/layout.rst). It is not a design rule check; DRC, LVS and extraction are signoff's.
 
 The schematics use our own symbols, which xschem finds from its working folder, so open them with xschem started in build/xschem.
@@ -60,7 +62,7 @@ The whole CI job, including the installs, is `bash .ci/run`. It also runs `make 
 | specs/ | the converter's specification, the sizer's input |
 | designs/ | design files (every device size and value), written by the sizer |
 | gerfold/ | the package: specification and design file readers, sizer, cell descriptions, xschem writer, testbenches, gm/ID tables, budget, area model, decomposition |
-| layout/ | Magic device scripts and the klayout.db placement and wiring |
+| layout/ | the generator's own size limits, Magic device scripts and the klayout.db placement and wiring |
 | signoff/ | the locked specification, the signoff configuration and the list of open items |
 | tests/ | unit tests; tests/faults/ holds the patches of the planted faults (doc/faults.rst) |
 | doc/ | design review table, testbench notes and recorded runs |

@@ -263,3 +263,34 @@ decks do not seed the bias cell's nodes as the benches now do, which is the like
 was not measured. In the benches that seeding took a crossing run of the extracted slice from
 39 s to 4 s (doc/benches.rst). The tests grew by two ngspice runs (the load drop at tt and the stress
 command on the schematic netlist).
+
+Run with the generator's own limits
+-----------------------------------
+
+We timed the same command on a clean clone of commit 4e67a70 (``taskset -c 0,1``, empty HOME,
+nothing else running on the machine). It adds tests/test_limits.py, which draws 21 designs just
+inside the generator's limits (four at a time) and refuses 25 just past them. It exited 0 after
+1522 s (25.4 minutes), with ``SIGNOFF OPEN`` as the last line of ``signoff run``, spec 12 of 53
+and faults 8 of 9 as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - ``make tables``
+     - 29
+   * - ``gerfold size --compromise`` and the check against the committed file
+     - 21
+   * - ``make emit layout extract``
+     - 10
+   * - ``make check-layout`` and tests (533)
+     - 276
+   * - ``gerfold decompose`` at tt, both slice positions
+     - 78
+   * - ``gerfold check`` at five corners and both slice positions (575 figures)
+     - 222
+   * - signoff spec (as it reports)
+     - 668
+   * - signoff faults (nine entries, as it reports)
+     - 212

@@ -59,7 +59,6 @@ WEIGHTS = {
 PENALTY = 1 + sum(WEIGHTS.values()) * (ROW_WEIGHT * math.log(1 / FLOOR) + math.log(CAP / FLOOR))
 
 
-
 class SizerError(Exception):
     pass
 

@@ -94,7 +94,7 @@ BOUNDS = (
     ("pair_w", 12.0, 80.0, False),
     ("pair_l", drawable.STRAP_L_MIN, 3.0, False),
     ("bleed_fingers", 2, 10, True),      # pairs of fingers
-    ("bleed_finger_w", 2.2, 12.0, False),   # MPREF takes the same finger
+    ("bleed_finger_w", 2.2, 12.0, False),   # MPREF takes it too, and layout/limits.py judges both
     ("bleed_l", 1.0, 8.0, False),
     ("unit_l", 2.0, 10.0, False),
     ("load_units", 6, 24, True),

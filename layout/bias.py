@@ -21,6 +21,7 @@ PD_Y = 1200
 VDD_Y = 2500       # the VDD pin on the left edge
 X_LIFT = 200       # X runs this far inside the shortest strip that it meets
 TAIL_DROP = 500    # TAIL stays this far below the NBIAS pad
+TAIL_ABOVE_PD = 600  # and this far above the PD track
 TURNED_STRIP = 270  # lower strip of a turned single finger above its box
 
 
@@ -297,7 +298,7 @@ def bias_block(layout, chosen, devices):
     strip = mnt.strips[0]
     y_tail = strip.center().y
     y = min(y_tail, mns.top_pads[0].center().y - TAIL_DROP, y0 + pair.strip_half - X_LIFT)
-    if y < y0 + PD_Y + 600:
+    if y < y0 + PD_Y + TAIL_ABOVE_PD:
         raise ValueError("bias: no room for the TAIL track above PD")
     add_via(cell, layout, _on_strip(pair, pair.strips[1], y, "TAIL"), y)
     add_via(cell, layout, mnt.x, y_tail)

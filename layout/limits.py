@@ -32,7 +32,6 @@ NSINK_L_MIN = 0.54
 AMP_REF_L_MIN = 0.18
 
 BIAS_DEVICES = ("nsink", "pref", "amp_in", "amp_load", "amp_tail", "amp_ref")
-TAIL_ABOVE_PD = 600    # nm, the TAIL track over the PD track (layout/bias.py)
 TOLERANCE = 1e-6       # um, for sizes that are a quotient of the design file's numbers
 
 
@@ -113,15 +112,14 @@ def check(chosen):
         problems.append(f"bias.nsink: W {chosen.nsink.finger_w:g} um is below "
                         f"{NSINK_FINGER_MIN:.2f} um, where the TAIL track has no room under "
                         f"MNS's NBIAS pad")
-    if not problems:
-        plan = bias.plan(chosen)
-        floor = plan.centre + bias.PD_Y + TAIL_ABOVE_PD
-        if plan.tail_strip < floor:
-            problems.append(
-                f"unit_resistor: L {chosen.unit_l:g} um leaves the bias string "
-                f"{(floor - plan.tail_strip) / 1000:.3f} um short of lifting MNT's TAIL strip "
-                f"{TAIL_ABOVE_PD / 1000:.1f} um above the PD track, which runs at half the bias "
-                f"block's height of {plan.height / 1000:.2f} um")
+    plan = bias.plan(chosen)
+    floor = plan.centre + bias.PD_Y + bias.TAIL_ABOVE_PD
+    if plan.tail_strip < floor:
+        problems.append(
+            f"unit_resistor: L {chosen.unit_l:g} um leaves the bias string "
+            f"{(floor - plan.tail_strip) / 1000:.3f} um short of lifting MNT's TAIL strip "
+            f"{bias.TAIL_ABOVE_PD / 1000:.1f} um above the PD track, which runs at half the bias "
+            f"block's height of {plan.height / 1000:.2f} um")
     return problems
 
 

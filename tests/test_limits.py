@@ -170,10 +170,10 @@ def test_refusal_removes_an_older_layout(tmp_path):
 
 
 def test_every_problem_is_named_at_once(tmp_path):
-    path = tmp_path / "two.toml"
-    path.write_text(edited(BASE.read_text(), {"pair.l": 0.5, "bleed.w": 8.0}))
+    path = tmp_path / "three.toml"
+    path.write_text(edited(BASE.read_text(), {"pair.l": 0.5, "bleed.w": 8.0, "unit_resistor.l": 1.9}))
     problems = limits.check(design.load(path))
-    assert [problem.split(":")[0] for problem in problems] == ["bleed", "pair"]
+    assert [problem.split(":")[0] for problem in problems] == ["bleed", "pair", "unit_resistor"]
 
 
 @pytest.mark.parametrize("text, message", [

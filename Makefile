@@ -3,7 +3,7 @@ DESIGN ?= designs/fold_slice.toml
 BUILD ?= build
 CONFIG ?= signoff/fold_slice.toml
 
-.PHONY: all emit layout check-layout extract signoff tables size test clean
+.PHONY: all emit layout check-layout lef extract signoff tables size test clean
 
 all: emit layout
 
@@ -16,13 +16,17 @@ layout:
 check-layout:
 	$(PYTHON) -m layout.check $(BUILD)/gds/fold_slice.gds
 
+lef:
+	$(PYTHON) -m layout.lef $(BUILD)/gds/fold_slice.gds $(BUILD)/lef/fold_slice.lef
+	$(PYTHON) -m layout.lef $(BUILD)/gds/bias.gds $(BUILD)/lef/bias.lef --ports bias
+
 # Magic's extraction, with the MOS fingers turned to the schematic's drains for ngspice
 extract:
 	signoff extract -D extracted= $(CONFIG) fold_slice
 	$(PYTHON) -m gerfold orient $(BUILD)/extracted/fold_slice.spice $(BUILD)/netlist/fold_slice.spice \
 		-o $(BUILD)/extracted/fold_slice_oriented.spice
 
-signoff: emit layout extract
+signoff: emit layout lef extract
 	signoff run $(CONFIG)
 
 tables:

@@ -236,6 +236,107 @@ What the check does not hold:
   not checked, and the size of a dummy is not compared with its row.
 - Bulk and well ties of the devices themselves are outside the check.
 
+LEF abstract
+------------
+
+``make lef`` writes a block abstract of each built cell, build/lef/fold_slice.lef and
+build/lef/bias.lef, from the GDS that ``make emit layout`` leaves in build/gds. layout/lef.py
+reads the GDS into Magic, makes every port label of the top cell a Magic port with the
+direction and use of the circuit's port table (``circuit.TOP_PORT_TABLE`` and
+``circuit.BIAS_PORT_TABLE``, from which ``TOP_PORTS`` and ``BIAS_PORTS`` are taken), numbers the
+ports in the table's order and writes the abstract with Magic's own ``lef write -hide -pinonly``.
+lef/ holds the committed copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+     - fold_slice
+     - bias
+   * - VDD
+     - inout
+     - power
+     - met3
+     - met2
+   * - VSS
+     - inout
+     - ground
+     - met3
+     - met2
+   * - VIN, REFHI
+     - input
+     - analog
+     - met3
+     -
+   * - REFLO, REFBOT, IBIAS
+     - input
+     - analog
+     - met3
+     - met2
+   * - OUTA_P, OUTA_N, OUTI_P, OUTI_N, OUTB_P, OUTB_N
+     - output
+     - analog
+     - met3
+     -
+   * - AMP, PBIAS
+     - output
+     - analog
+     -
+     - met2
+   * - NBIAS
+     - input
+     - analog
+     -
+     - met2
+
+NBIAS is an input of the bias cell because fold_slice drives it from AMP one level up. Each PIN
+is the drawn pin shape under its label at the cell's edge, 0.5 um square in fold_slice and
+0.6 um square in bias. With -hide every other layer that the cell draws becomes obstruction over
+the whole cell, cut back round the pins on their own layer. In fold_slice that is nwell, pwell,
+li1 and met1 to met4, and in bias nwell, li1, met1 and met2. -pinonly keeps the rest of each
+port's wire in the obstruction as well. Without it Magic extends a pin along its wire, for
+IBIAS 41.9 um into the slice. The SIZE is Magic's box of the cell, which its well layers take
+up to 5 nm past the GDS box (84.17 x 170.87 um for 84.16 x 170.86 um, and 80.71 x 15.21 um for
+80.705 x 15.20 um).
+
+Magic writes no date, path or version into the LEF, and two runs of ``make lef`` gave identical
+files. The first line, a comment that names the generator, is added by layout/lef.py because
+``lef write`` has no option for one. Nothing else in Magic's output is changed. A missing GDS, a
+top cell without a label for one of the table's ports, a Magic failure or a LEF whose pins are
+not the table's in order, direction and use makes ``make lef`` exit with 1 and the reason,
+writing nothing and removing an older file at the LEF path. ``make lef`` takes about 2 s for both
+cells. tests/test_lef.py writes both abstracts again from build/gds and compares them with lef/,
+and it runs the writer on a missing GDS, on a bias GDS without the AMP label and with a Magic
+that fails.
+
+signoff holds the abstracts in two checks. The lef check reads lef/fold_slice.lef and
+lef/bias.lef against the layouts, and [[rebuilt]] compares lef/*.lef with build/lef/*.lef. With
+``signoff run signoff/fold_slice.toml --only drc,lvs,lef,rebuilt`` after
+``make emit layout lef``, on this change over 2962f7a, both passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - fold_slice
+     - bias
+   * - lef size
+     - 84.17 by 170.87 um
+     - 80.71 by 15.21 um
+   * - lef pins
+     - 13 pins
+     - 8 pins
+   * - lef cover
+     - 0 pieces of metal under no PIN or OBS
+     - 0 pieces of metal under no PIN or OBS
+   * - rebuilt
+     - lef/fold_slice.lef equals build/lef/fold_slice.lef
+     - lef/bias.lef equals build/lef/bias.lef
+
+drc and lvs passed in the same run. The full ``signoff run`` was not made with this change.
+
 Area model
 ----------
 

@@ -1,13 +1,12 @@
 """Prediction check: the sizer's figures in a design file against ngspice on the emitted netlist."""
 
-import fnmatch
 import math
 import os
 import sys
 import tomllib
 from dataclasses import dataclass
 
-from gerfold import benches, budget, decompose, design, sizer, spec as specs
+from gerfold import benches, budget, decompose, design, records, sizer, spec as specs
 from gerfold.circuit import tap_net
 
 ERROR_BAND = 0.25          # of the error row's limit, for a figure near zero by design
@@ -310,19 +309,9 @@ def compare_inl(found, runs, chosen_spec):
 def pending(path):
     """{figure pattern: reason} of the check's rows in a pending list."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror}") from None
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split(maxsplit=1)
-        if not words or not words[0].startswith(PENDING):
-            continue
-        if len(words) < 2:
-            raise CheckError(f"{path}:{number}: {words[0]} gives no reason")
-        found[words[0][len(PENDING):]] = words[1]
-    return found
+        return records.pending(path, PENDING)
+    except records.RecordError as error:
+        raise CheckError(str(error)) from None
 
 
 def settle(lines, listed, whole):
@@ -330,15 +319,7 @@ def settle(lines, listed, whole):
 
     A row can only be judged stale on a whole run, every corner, position and crossing.
     """
-    used = set()
-    for line in lines:
-        if line.ok:
-            continue
-        for pattern in listed:
-            if fnmatch.fnmatchcase(line.figure, pattern):
-                line.listed = True
-                used.add(pattern)
-    return sorted(set(listed) - used) if whole else []
+    return records.settle(lines, listed, whole, lambda line: line.figure)
 
 
 # RUN

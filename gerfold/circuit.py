@@ -2,8 +2,31 @@
 
 from dataclasses import dataclass, field
 
-TOP_PORTS = ["VDD", "VSS", "VIN", "REFLO", "REFHI", "REFBOT", "IBIAS",
-             "OUTA_P", "OUTA_N", "OUTI_P", "OUTI_N", "OUTB_P", "OUTB_N"]
+
+@dataclass(frozen=True)
+class Port:
+    """A cell port, its direction and use as LEF spells them."""
+    name: str
+    direction: str
+    use: str
+
+
+TOP_PORT_TABLE = [
+    Port("VDD", "inout", "power"),
+    Port("VSS", "inout", "ground"),
+    Port("VIN", "input", "analog"),
+    Port("REFLO", "input", "analog"),
+    Port("REFHI", "input", "analog"),
+    Port("REFBOT", "input", "analog"),
+    Port("IBIAS", "input", "analog"),
+    Port("OUTA_P", "output", "analog"),
+    Port("OUTA_N", "output", "analog"),
+    Port("OUTI_P", "output", "analog"),
+    Port("OUTI_N", "output", "analog"),
+    Port("OUTB_P", "output", "analog"),
+    Port("OUTB_N", "output", "analog"),
+]
+TOP_PORTS = [port.name for port in TOP_PORT_TABLE]
 
 
 @dataclass
@@ -124,7 +147,18 @@ def interpolator(design):
     return cell
 
 
-BIAS_PORTS = ["VDD", "VSS", "IBIAS", "REFLO", "REFBOT", "AMP", "NBIAS", "PBIAS"]
+# NBIAS is an input here because fold_slice drives it from AMP one level up
+BIAS_PORT_TABLE = [
+    Port("VDD", "inout", "power"),
+    Port("VSS", "inout", "ground"),
+    Port("IBIAS", "input", "analog"),
+    Port("REFLO", "input", "analog"),
+    Port("REFBOT", "input", "analog"),
+    Port("AMP", "output", "analog"),
+    Port("NBIAS", "input", "analog"),
+    Port("PBIAS", "output", "analog"),
+]
+BIAS_PORTS = [port.name for port in BIAS_PORT_TABLE]
 
 
 def bias(design):

@@ -6,7 +6,8 @@ import shutil
 import sys
 import tempfile
 
-from gerfold import benches, budget, check, circuit, decompose, design, orient, sizer, stress, tables, xschem
+from gerfold import (benches, budget, check, circuit, datasheet, decompose, design, model, orient, records,
+                     sizer, stress, tables, xschem)
 
 
 def _stage(chosen, cells, staging):
@@ -155,10 +156,36 @@ def main(argv=None):
     p.add_argument("--logs", help="folder that keeps each run's deck and log")
     p.add_argument("--out", help="JSON file of the table")
     p.set_defaults(run=stress.command)
+    p = sub.add_parser("model", help="fit the Verilog-A model to the extracted slice, and compare the two")
+    p.add_argument("--corners", nargs="+", default=list(model.CORNERS))
+    p.add_argument("--slice-pos", nargs="+", type=int, default=list(model.POSITIONS))
+    p.add_argument("--netlist", default=model.EXTRACTED)
+    p.add_argument("--bench", default=model.BENCH)
+    p.add_argument("--slopes", default=model.SLOPES, help="the bench whose slope measures are used")
+    p.add_argument("--source", default=model.SOURCE)
+    p.add_argument("--limits", default=model.LIMITS)
+    p.add_argument("--out", default=os.path.join(model.OUT, "fold_slice_params.spice"),
+                   help="parameter file of this fit")
+    p.add_argument("--committed", help="a parameter file to compare too, such as " + model.PARAMETERS)
+    p.add_argument("--work", default=model.OUT, help="folder of the runs")
+    p.add_argument("--rst", help="write the worst miss of each kind as a reStructuredText table")
+    p.add_argument("--pending", default="signoff/pending", help="the list of open items")
+    p.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once")
+    p.add_argument("--timeout", type=float, default=model.TIMEOUT, help="s, one run")
+    p.set_defaults(run=model.command, argv=list(argv if argv is not None else sys.argv[1:]))
+    p = sub.add_parser("datasheet", help="write the datasheet from signoff's report and the design file")
+    p.add_argument("--report", default=datasheet.REPORT)
+    p.add_argument("--design", default=datasheet.DESIGN)
+    p.add_argument("--transfer", default=datasheet.TRANSFER, help="extracted sweep at tt, slice_pos 0")
+    p.add_argument("--config", default=datasheet.CONFIG, help="signoff configuration, for the rows")
+    p.add_argument("--pending", default=datasheet.PENDING, help="the list of open items")
+    p.add_argument("--out", default=datasheet.OUT, help="folder of datasheet.rst and its images")
+    p.set_defaults(run=datasheet.command)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (design.DesignError, orient.OrientError, decompose.DecomposeError,
-            budget.BudgetError, sizer.SizerError, check.CheckError) as error:
+            budget.BudgetError, sizer.SizerError, check.CheckError, model.ModelError, records.RecordError,
+            datasheet.DatasheetError) as error:
         print(f"gerfold: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 """Crossing offsets of the slice taken apart by device, with node impedances and bias figures."""
 
 import concurrent.futures
-import hashlib
 import json
 import math
 import os
@@ -12,7 +11,7 @@ import tempfile
 import tomllib
 from dataclasses import dataclass, field
 
-from gerfold import benches, design, mismatch, tables
+from gerfold import benches, design, mismatch, records, tables
 from gerfold.circuit import TOP_PORTS, tap_net
 
 LIMITS = "signoff/fold_slice.limits.toml"
@@ -854,11 +853,6 @@ def run(chosen, netlist, schematic, corners, positions, jobs, crossings=None,
     return results, prepared
 
 
-def sha256(path):
-    with open(path, "rb") as handle:
-        return hashlib.sha256(handle.read()).hexdigest()
-
-
 def lines(results):
     for corner, position, crossings in results:
         for name, row in crossings.items():
@@ -870,7 +864,7 @@ def summary(chosen, netlist, schematic, corners, kit_root, prepared, results):
     return {
         "design": chosen.path,
         "netlist": netlist,
-        "netlist_sha256": sha256(netlist),
+        "netlist_sha256": records.sha256(netlist),
         "schematic": schematic,
         "corners": corners,
         "kit": kit_root,

@@ -1,7 +1,6 @@
 """The crossing bench at the stress corners, outside CI, marked against the locked limits."""
 
 import concurrent.futures
-import hashlib
 import json
 import math
 import os
@@ -14,7 +13,7 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from gerfold import budget, decompose, tables
+from gerfold import budget, decompose, records, tables
 
 BENCH = "build/benches/crossing.sp"
 NETLISTS = {"extracted": "build/extracted/fold_slice_oriented.spice",
@@ -349,11 +348,6 @@ def table(results, figures):
     return lines
 
 
-def sha256(path):
-    with open(path, "rb") as handle:
-        return hashlib.sha256(handle.read()).hexdigest()
-
-
 def command(args):
     def report(message):
         print(f"stress: {message}", file=sys.stderr, flush=True)
@@ -403,8 +397,8 @@ def command(args):
     else:
         verdict, code = "PASS", 0
     if args.out:
-        data = {"verdict": verdict, "bench": args.bench, "bench_sha256": sha256(args.bench),
-                "netlist": netlist, "netlist_sha256": sha256(netlist), "limits": args.limits,
+        data = {"verdict": verdict, "bench": args.bench, "bench_sha256": records.sha256(args.bench),
+                "netlist": netlist, "netlist_sha256": records.sha256(netlist), "limits": args.limits,
                 "held": {name: list(limit) for name, limit in held.items()},
                 "corners": [vars(corner) for corner in corners], "slice_pos": args.slice_pos,
                 "runs": results, "worst": worst, "failures": failures}

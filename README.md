@@ -10,6 +10,8 @@ From a design file (designs/fold_slice.toml) gerfold writes xschem schematics an
 
 `make layout` first holds every size of the design file to the generator's own limits (layout/limits.py) and exits with 1, naming each device, its size and the limit, without writing a GDS when one is past (doc/layout.rst, Limits of the generator). gerfold size reads the same limits.
 
+`make lef` writes the LEF abstracts of fold_slice and bias (build/lef/) from the built GDS with Magic's `lef write -hide -pinonly`, taking each pin's direction and use from the circuit's port table. lef/ holds the committed copies, which signoff holds to the layout (its lef check) and to the ones just built (rebuilt). See doc/layout.rst, LEF abstract.
+
 `make check-layout` checks the guard rings and the pair row dummies of the built GDS with a KLayout script of our own (doc/layout.rst). It is not a design rule check; DRC, LVS and extraction are signoff's.
 
 The schematics use our own symbols, which xschem finds from its working folder, so open them with xschem started in build/xschem.
@@ -22,10 +24,11 @@ The block is judged by `signoff`, a sign-off command installed on the design mac
 
 | tool | use |
 |---|---|
-| Python 3.11 with numpy, scipy, sympy, klayout and pytest (from PyPI) | the package, layout scripts and tests |
+| Python 3.11 with numpy, scipy, sympy, klayout, matplotlib and pytest (from PyPI) | the package, layout scripts, datasheet plots and tests |
 | xschem with the sky130A xschemrc | schematics and the LVS netlist |
 | ngspice with sky130A's combined model library | testbenches |
-| Magic with the sky130A tech file | device generation |
+| Magic with the sky130A tech file | device generation, LEF abstracts |
+| OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
 | signoff | DRC, LVS, extraction, specification, planted faults |
 | GNU patch | the fault patches in tests/faults/, in tests and in signoff's fault runs |
 
@@ -39,7 +42,7 @@ Size the slice from the default specification, build it and run the sign-off, le
 
 Run the tests, which need the tables and the emitted and extracted netlists:
 
-    python3 -m pip install -e '.[test]' && make tables emit layout extract && python3 -m pytest -q
+    python3 -m pip install -e '.[test]' && make tables emit layout lef extract && python3 -m pytest -q
 
 The whole CI job, including the installs, is `bash .ci/run`. It also runs `make check-layout` and `gerfold check`, and it fails when designs/fold_slice.toml differs from what `gerfold size --compromise` writes.
 
@@ -55,6 +58,12 @@ The whole CI job, including the installs, is `bash .ci/run`. It also runs `make 
 
 `python3 -m gerfold budget` evaluates the budget equations of the slice from those tables at the chosen corners, slice positions and crossings, loading the output nodes with the wiring and drain diffusions of the last extracted netlist when there is one. With `--against` it holds every term to a decomposition run and prints the misses. `python3 -m gerfold decompose` is that decomposition: it takes each crossing apart by device on the schematic or extracted netlist, with ngspice. doc/budget.rst gives both, with the recorded agreement. CI runs the decomposition on the emitted schematic at tt.
 
+## Views
+
+`python3 -m gerfold model` fits the Verilog-A model of the slice (va/fold_slice.va) to the extracted netlist at tt, ss_hot and ff_hot, both slice positions, writes its parameters (build/model/fold_slice_params.spice, one model card per corner and position) and runs the model, compiled by OpenVAF and loaded by ngspice, side by side with the extracted slice: every crossing within 0.1 mV, every slope within 5 %, the differential outputs at 40 points within 5 % of their swing, every output's sense and every bandwidth within 10 %. va/fold_slice_params.spice is the committed copy; after a re-sizing, `python3 -m gerfold model --out va/fold_slice_params.spice` writes it again. CI fits and compares at tt, and holds the committed parameters to the extracted slice there (doc/model.rst).
+
+`python3 -m gerfold datasheet` writes the datasheet of the last signoff run (build/datasheet/datasheet.rst, with its plots) from build/signoff/fold_slice/report.json, the design file and the model run's extracted sweep. CI writes one for its own run. doc/datasheet.rst is a copy of the one from the CI run of the landed design, and a test refuses it when it describes another design file.
+
 ## Layout of the repository
 
 | path | contents |
@@ -64,5 +73,7 @@ The whole CI job, including the installs, is `bash .ci/run`. It also runs `make 
 | gerfold/ | the package: specification and design file readers, sizer, cell descriptions, xschem writer, testbenches, gm/ID tables, budget, area model, decomposition |
 | layout/ | the generator's own size limits, Magic device scripts and the klayout.db placement and wiring |
 | signoff/ | the locked specification, the signoff configuration and the list of open items |
+| lef/ | the committed LEF abstracts of fold_slice and bias |
+| va/ | the Verilog-A model of the slice and its fitted parameters |
 | tests/ | unit tests; tests/faults/ holds the patches of the planted faults (doc/faults.rst) |
 | doc/ | design review table, testbench notes and recorded runs |

@@ -5,7 +5,7 @@ fold_slice datasheet
 
 fold_slice is the fine front end of the folding and interpolating converter on sky130A, at a 1.5 V supply. Two 4-times folders (A and B) of cross-coupled nfet_01v8_lvt pairs with res_high_po_0p69 loads fold the input against the reference ladder. A resistive interpolator gives a third output (I) between them, and a tracking bias cell sets every tail current.
 
-The figures are from a run of signoff 1.6c with the verdict OPEN, and this datasheet was written from its report at commit b9f317b. Of the 50 rows of the locked specification that gate the block, 9 are met and 41 pending. The Run section at the end names the files.
+The figures are from a run of signoff 1.6c with the verdict OPEN, and this datasheet was written from its report at commit 874613c. Of the 50 rows of the locked specification that gate the block, 9 are met and 41 pending. The Run section at the end names the files.
 
 Pins
 ----
@@ -833,13 +833,13 @@ Run
    * - command
      - ``python3 -m gerfold datasheet --report build/signoff/fold_slice/report.json --design designs/fold_slice.toml --transfer build/model/tt_sp0/extracted.csv --config signoff/fold_slice.toml --pending signoff/pending --out build/datasheet``
    * - commit
-     - b9f317b5a31e1c51221cc25217b74450036d6e5f
+     - 874613c708d1a4d35da13dd5cb506fa2f8d53656
    * - signoff
      - 1.6c, verdict OPEN, release no
    * - checks
      - lock pass, drc pass, lvs pass, pex pass, lef pass, spec open, rebuilt pass, goals n/a, faults open
    * - report
-     - build/signoff/fold_slice/report.json (sha256 ``9f8ffecbfcf0bf9670693e64ebef1f3b6714e4e433124ab97c2669bd8434432e``)
+     - build/signoff/fold_slice/report.json (sha256 ``054904c887e0527190efa32f38af2d5d7e6aca8b13c5e94d0141a804f705a766``)
    * - design file
      - designs/fold_slice.toml (sha256 ``bd3bf55223288b80d3bcd16c73b856942695f2c2298669d7311d19d156ecb1c2``)
    * - transfer

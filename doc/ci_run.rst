@@ -294,3 +294,42 @@ and faults 8 of 9 as before.
      - 668
    * - signoff faults (nine entries, as it reports)
      - 212
+
+Run with the views
+------------------
+
+We timed the same command on a clean clone of commit ff25065 (``taskset -c 0,1``, empty HOME,
+nothing else running on the machine). It adds the LEF abstracts, the model fit and comparison at
+tt, and the datasheet. It exited 0 after 1634 s (27.2 minutes), with ``SIGNOFF OPEN`` as the
+last line of ``signoff run``, spec 12 of 53 and faults 8 of 9 as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - ``make tables``
+     - 32
+   * - ``gerfold size --compromise`` and the check against the committed file
+     - 25
+   * - ``make emit layout lef extract``
+     - 12
+   * - ``make check-layout`` and tests (636)
+     - 335
+   * - ``gerfold decompose`` at tt, both slice positions
+     - 84
+   * - ``gerfold check`` at five corners and both slice positions
+     - 227
+   * - ``gerfold model`` at tt, both slice positions, and the committed parameters
+     - 12
+   * - signoff lock, rebuilt, lef, pex, lvs, drc (as each reports)
+     - 14
+   * - signoff spec (as it reports)
+     - 680
+   * - signoff faults (nine entries, as it reports)
+     - 218
+   * - ``gerfold datasheet``
+     - 3
+
+The tests grew from 533 to 636 and took about a minute longer than at 4e67a70. The time of each
+new test was not measured.

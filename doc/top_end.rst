@@ -957,3 +957,14 @@ the top tap, which lies above VDD for the upper folders, or about 60 uA of suppl
 Not run here: the extracted netlist, the real bias cell (the tracking bias was emulated by IBIAS),
 the bandwidth bench, mismatch samples, and the sf and fs corners. The attempts with six runs were
 not run at the cold corners.
+
+The converter's top end
+-----------------------
+
+Every attempt above was judged on the slice bench, where the interpolator's closing chain gives
+output B at slice_pos 6 an imitated upper neighbour, folder 6 with its sides crossed. In the
+converter that neighbour is folder 0 one fold up, which has no pair above the top tap, so it stays
+saturated at the top crossing. The converter bench (doc/converter.rst) puts the top crossing
+(level 63, b4 at slice_pos 6) 11.5 to 15.1 mV late over the five corners, and level 62 (i4) 4.8
+to 5.4 mV late. That error is more than ten times the end term studied here, so the top
+correction is to be judged on the converter bench.

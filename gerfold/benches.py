@@ -313,13 +313,201 @@ def bias_loop(chosen):
     return "\n".join(lines) + "\n"
 
 
+# CONVERTER
+SLICES = 7                 # slice_pos 0 to 6 hold folders 0 to 7 and interpolators 0 to 6
+
+
+def levels(chosen):
+    """Fine levels of the converter, LSB apart from REFLO: 64 crossings, one per level."""
+    return 2 * chosen.segments
+
+
+def converter_outputs(chosen):
+    """{output: (p, n, [levels])}: folder k (F) and interpolator k (I) of the eight folders.
+
+    Folder k crosses at its taps k + 8 j, on the odd levels, and interpolator k halfway to the
+    next folder's taps. Interpolator 7 closes the ring on folder 0 with its sides crossed, one fold
+    up, so its lowest crossing is REFLO itself."""
+    fold = chosen.taps_a[1] - chosen.taps_a[0]
+    folders = chosen.segments // len(chosen.taps_a)
+    outputs = {}
+    for k in range(folders):
+        outputs[f"f{k}"] = (f"F{k}P", f"F{k}N", [2 * (k + fold * j) + 1 for j in range(4)])
+    for k in range(folders - 1):
+        outputs[f"i{k}"] = (f"I{k}P", f"I{k}N", [2 * (k + fold * j) + 2 for j in range(4)])
+    outputs[f"i{folders - 1}"] = (f"I{folders - 1}P", f"I{folders - 1}N",
+                                  [2 * fold * j for j in range(4)])
+    return outputs
+
+
+def _half_chain(design):
+    """Half an interpolator chain of the slice's own resistor units, as a subcircuit."""
+    units = design.interpolator_units
+    nets = ["P"] + [f"N{k}" for k in range(1, units)] + ["M"]
+    lines = [".subckt half_chain P M VSS"]
+    lines += [f"XR{k} {nets[k]} {nets[k + 1]} VSS {design.unit_model} L={_volts(design.unit_l)}"
+              for k in range(units)]
+    return lines + [".ends"]
+
+
+def _side_nodes(k):
+    """(A, B) output names of slice k in the converter: B of the top slice is folder 7 itself."""
+    upper = "F7" if k == SLICES - 1 else f"B{k}"
+    return f"F{k}", upper
+
+
+def _neighbours(k):
+    """Lines that give slice k's two direct outputs the converter's neighbours.
+
+    Inside the slice a closing chain of 2 R_int runs from each side of A to the other side of B,
+    imitating the neighbour that A has below and B above. At each end of those chains a second
+    chain of 2 R_int runs to a grounded source at 2 V(L) - V(far end), where L is the real
+    neighbour's interpolated node: the two chains together then carry (V - V(L)) / R_int, which
+    is what the chain R_int to L carries in the converter. The real neighbours are I(k-1) below A
+    and I(k+1) above B, each on the same side. Folder 0 below and folder 7 above have interpolator
+    7, drawn as resistors between them, so there the source is 2 V - V(far end) and the two chains
+    carry nothing.
+    """
+    a, b = _side_nodes(k)
+    ends = []
+    for side, other in (("P", "N"), ("N", "P")):
+        below = f"I{k - 1}{side}" if k > 0 else None
+        above = f"I{k + 1}{side}" if k < SLICES - 1 else None
+        ends.append((f"{a}{side}", f"{b}{other}", below, f"KA{k}{side}"))
+        ends.append((f"{b}{side}", f"{a}{other}", above, f"KB{k}{side}"))
+    lines = []
+    for node, far, neighbour, held in ends:
+        level = f"2*V({neighbour})" if neighbour else f"2*V({node})"
+        lines += [f"E{held} {held} 0 value={{{level}-V({far})}}",
+                  f"X{held}A {node} {held}_M VSS half_chain",
+                  f"X{held}B {held}_M {held} VSS half_chain"]
+    return lines
+
+
+def converter(chosen):
+    """The fine path of the converter from the slice at slice_pos 0 to 6, one input sweep.
+
+    Slice k gives folder k (A), interpolator k and a copy of folder k + 1 (B); at slice_pos 6, B
+    is folder 7. Interpolator 7 is drawn here from the slice's own resistor units, from folder 7
+    to folder 0 with the sides crossed. Every direct output sees the converter's neighbours in
+    place of the slice's closing chains (_neighbours), so each interpolated output lies between
+    two nodes that are loaded as in the ring. Each output is read by an ideal comparator (its
+    zero), and the coarse path is ideal: every crossing is searched only within half a fold of
+    its own level.
+    """
+    lsb = chosen.width / levels(chosen)
+    last = SLICES - 1
+    lines = [f"{chosen.cell} converter bench", "VDD VDD 0 {vdd}", "VSS VSS 0 0",
+             f"VVIN VIN 0 dc {_volts(chosen.reflo)}"]
+
+    # SLICES
+    refhi = chosen.reflo + chosen.width
+    for k in range(SLICES):
+        shift = k * chosen.tap_step
+        a, b = _side_nodes(k)
+        upper = (f"{b}P", f"{b}N")
+        lines += [
+            f"XS{k} VDD VSS VIN REFLO{k} REFHI{k} REFBOT{k} IBIAS{k} {a}P {a}N I{k}P I{k}N "
+            f"{upper[0]} {upper[1]} {chosen.cell}",
+            f"VREFHI{k} REFHI{k} 0 {_volts(refhi + shift)}",
+            f"VREFLO{k} REFLO{k} 0 {_volts(chosen.reflo + shift)}",
+            f"VREFBOT{k} REFBOT{k} 0 {_volts(chosen.refbot + shift)}",
+            f"IBIAS{k} VDD IBIAS{k} {chosen.ibias:.6g}",
+        ]
+        for pin in (f"{a}P", f"{a}N", f"I{k}P", f"I{k}N") + upper:
+            lines.append(f"CL{pin} {pin} VSS {LOAD}")
+
+    # CLOSING INTERPOLATOR
+    lines += _half_chain(chosen)
+    lines += ["XRP7 F7P I7P VSS half_chain", "XRP0 I7P F0N VSS half_chain",
+              "XRN7 F7N I7N VSS half_chain", "XRN0 I7N F0P VSS half_chain",
+              f"CLI7P I7P VSS {LOAD}", f"CLI7N I7N VSS {LOAD}"]
+
+    # REAL NEIGHBOURS IN PLACE OF THE SLICES' CLOSING CHAINS
+    for k in range(SLICES):
+        lines += _neighbours(k)
+    lines.append(f".options klu reltol={SEEDED_RELTOL}")
+
+    # seeds of every slice's outputs and bias nodes, and of interpolator 7
+    outputs = converter_outputs(chosen)
+    pins = sorted({pin for p, n, _ in outputs.values() for pin in (p, n)}
+                  | {f"B{k}{side}" for k in range(last) for side in "PN"})
+    nets = [f"xs{k}.{net}" for k in range(SLICES) for net in BIAS_SEEDS]
+    first = {net: value for net, value in BIAS_SEEDS.items()}
+    values = [f"{_seed(pin)}={_volts(chosen.vdd)}" for pin in pins]
+    values += [f"{_seed(net)}={_volts(first[net.split('.', 1)[1]])}" for net in nets]
+    lines.append(f".param {' '.join(values)}")
+    lines.append(f".nodeset {' '.join(f'v({net})={{{_seed(net)}}}' for net in pins + nets)}")
+
+    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4", "op"]
+    for p, n in sorted({(f"{pin[:-1]}P", f"{pin[:-1]}N") for pin in pins}):
+        lines.append(f"let common = (v({p}) + v({n})) / 2")
+        lines += [f"alterparam {_seed(pin)} = $&common" for pin in (p, n)]
+    for net in nets:
+        lines += [f"let level = v({net})", f"alterparam {_seed(net)} = $&level"]
+    lines.append("reset")
+
+    start = chosen.reflo - WINDOW - MARGIN
+    stop = chosen.reflo + (levels(chosen) - 1) * lsb + WINDOW + MARGIN
+    count = round((stop - start) / STEP)
+    lines.append(f"dc VVIN {_volts(start)} {_volts(start + count * STEP)} {_volts(STEP)}")
+
+    # CROSSINGS
+    lines.append(f"let lsb = {_volts(lsb)}")
+    lines.append("let missing = 0")
+    for output, (p, n, _) in outputs.items():
+        lines.append(f"let diff_{output} = v({p}) - v({n})")
+    found = {}
+    for output, (_, _, marks) in outputs.items():
+        for level in marks:
+            found[level] = output
+    for level in sorted(found):
+        ideal = chosen.reflo + level * lsb
+        name = f"t_m{level:02d}"
+        lines += [
+            f"let {name} = -1",
+            f"meas dc {name} when diff_{found[level]}=0 from={_volts(ideal - WINDOW)} "
+            f"to={_volts(ideal + WINDOW)}",
+            f"if {name} gt 0",
+            f"  print {name}",
+            "else",
+            f"  echo \"m{level:02d}: no crossing within {WINDOW * 1000:g} mV\"",
+            "  let missing = missing + 1" if level > 0 else "",
+            "end",
+        ]
+    lines = [line for line in lines if line]
+
+    # INL AND DNL
+    # Absolute: each transition against REFLO + m LSB, with no end point or gain taken out.
+    # Level 0 is REFLO itself, the bottom of the range, and no transition.
+    lines += ["if missing eq 0", "  let inl_lsb = 0", "  let dnl_lsb = 0"]
+    for level in range(1, levels(chosen)):
+        ideal = chosen.reflo + level * lsb
+        lines += [f"  let inl_m{level:02d} = (t_m{level:02d} - {_volts(ideal)}) / lsb",
+                  f"  print inl_m{level:02d}",
+                  f"  let inl_lsb = inl_lsb + (abs(inl_m{level:02d}) - inl_lsb) * "
+                  f"(abs(inl_m{level:02d}) gt inl_lsb)"]
+    for code in range(1, levels(chosen) - 1):
+        lines += [f"  let dnl_c{code:02d} = (t_m{code + 1:02d} - t_m{code:02d}) / lsb - 1",
+                  f"  print dnl_c{code:02d}",
+                  f"  let dnl_lsb = dnl_lsb + (abs(dnl_c{code:02d}) - dnl_lsb) * "
+                  f"(abs(dnl_c{code:02d}) gt dnl_lsb)"]
+    lines += ["  print inl_lsb", "  print dnl_lsb", "else",
+              "  echo \"no INL or DNL: a transition is missing\"", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def converter_may_fail(chosen):
+    return [f"t_m{level:02d}" for level in range(levels(chosen))]
+
+
 def may_fail(chosen):
     """Measures that a crossing search is allowed to miss."""
     return [f"x_{name}" for name, _, _ in crossings(chosen)]
 
 
 BENCHES = {"crossing": crossing, "bandwidth": bandwidth, "ladder": ladder, "startup": startup,
-           "bias_loop": bias_loop}
+           "bias_loop": bias_loop, "converter": converter}
 
 
 def write(chosen, folder):

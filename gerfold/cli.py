@@ -6,7 +6,7 @@ import shutil
 import sys
 import tempfile
 
-from gerfold import (benches, budget, check, circuit, datasheet, decompose, design, model, orient, records,
+from gerfold import (benches, budget, check, circuit, converter, datasheet, decompose, design, model, orient, records,
                      sizer, stress, tables, xschem)
 
 
@@ -181,11 +181,27 @@ def main(argv=None):
     p.add_argument("--pending", default=datasheet.PENDING, help="the list of open items")
     p.add_argument("--out", default=datasheet.OUT, help="folder of datasheet.rst and its images")
     p.set_defaults(run=datasheet.command)
+    p = sub.add_parser("converter", help="INL and DNL of the converter bench, held to a second calculation")
+    p.add_argument("--design", default=converter.DESIGN)
+    p.add_argument("--runs", default=converter.RUNS, help="signoff's converter runs, one folder a corner")
+    p.add_argument("--values", default=converter.VALUES, help="signoff's values.csv, for the slice's errors")
+    p.add_argument("--corners", nargs="+", default=list(converter.CORNERS))
+    p.add_argument("--pending", default="signoff/pending", help="the list of open items")
+    p.add_argument("--rst", help="write the INL, DNL and closing-chain tables as reStructuredText")
+    p.add_argument("--samples", type=int, default=0,
+                   help="run this many mismatch samples at tt instead, outside CI")
+    p.add_argument("--below", type=int, default=60,
+                   help="with --samples, also the transfer up to this level, below the top end")
+    p.add_argument("--bench", default=converter.BENCH)
+    p.add_argument("--netlist", default=converter.NETLIST)
+    p.add_argument("--work", default="build/converter", help="folder of the sample runs")
+    p.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once")
+    p.set_defaults(run=converter.command)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (design.DesignError, orient.OrientError, decompose.DecomposeError,
             budget.BudgetError, sizer.SizerError, check.CheckError, model.ModelError, records.RecordError,
-            datasheet.DatasheetError) as error:
+            datasheet.DatasheetError, converter.ConverterError) as error:
         print(f"gerfold: {error}", file=sys.stderr)
         return 1

@@ -71,8 +71,8 @@ def test_configuration_lists_the_same_searches(chosen):
 
 def test_write_gives_every_deck(chosen, tmp_path):
     paths = benches.write(chosen, str(tmp_path / "benches"))
-    assert sorted(p.rsplit("/", 1)[1] for p in paths) == ["bandwidth.sp", "bias_loop.sp", "crossing.sp",
-                                                         "ladder.sp", "startup.sp"]
+    assert sorted(p.rsplit("/", 1)[1] for p in paths) == ["bandwidth.sp", "bias_loop.sp", "converter.sp",
+                                                         "crossing.sp", "ladder.sp", "startup.sp"]
 
 
 # STARTING GUESS OF THE SWEEPS

@@ -58,6 +58,8 @@ The whole CI job, including the installs, is `bash .ci/run`. It also runs `make 
 
 `python3 -m gerfold budget` evaluates the budget equations of the slice from those tables at the chosen corners, slice positions and crossings, loading the output nodes with the wiring and drain diffusions of the last extracted netlist when there is one. With `--against` it holds every term to a decomposition run and prints the misses. `python3 -m gerfold decompose` is that decomposition: it takes each crossing apart by device on the schematic or extracted netlist, with ngspice. doc/budget.rst gives both, with the recorded agreement. CI runs the decomposition on the emitted schematic at tt.
 
+`python3 -m gerfold converter` reads the converter bench of the last signoff run, the fine path of a 6-bit converter built from the extracted slice at slice_pos 0 to 6 with an ideal coarse path and ideal comparators. It prints the INL and DNL at every corner, checks them against a second calculation from the same 64 transitions to 0.01 LSB, and sets the converter's crossings beside the slice bench's, where the slice's closing chain stands in for a neighbour (doc/converter.rst). CI runs it after signoff. `python3 -m gerfold converter --samples 40 -j 6` runs the bench over 40 fixed-seed mismatch samples at tt instead, outside CI.
+
 ## Views
 
 `python3 -m gerfold model` fits the Verilog-A model of the slice (va/fold_slice.va) to the extracted netlist at tt, ss_hot and ff_hot, both slice positions, writes its parameters (build/model/fold_slice_params.spice, one model card per corner and position) and runs the model, compiled by OpenVAF and loaded by ngspice, side by side with the extracted slice: every crossing within 0.1 mV, every slope within 5 %, the differential outputs at 40 points within 5 % of their swing, every output's sense and every bandwidth within 10 %. va/fold_slice_params.spice is the committed copy; after a re-sizing, `python3 -m gerfold model --out va/fold_slice_params.spice` writes it again. CI fits and compares at tt, and holds the committed parameters to the extracted slice there (doc/model.rst).
@@ -70,7 +72,7 @@ The whole CI job, including the installs, is `bash .ci/run`. It also runs `make 
 |---|---|
 | specs/ | the converter's specification, the sizer's input |
 | designs/ | design files (every device size and value), written by the sizer |
-| gerfold/ | the package: specification and design file readers, sizer, cell descriptions, xschem writer, testbenches, gm/ID tables, budget, area model, decomposition |
+| gerfold/ | the package: specification and design file readers, sizer, cell descriptions, xschem writer, testbenches, gm/ID tables, budget, area model, decomposition, model fit, datasheet, converter check |
 | layout/ | the generator's own size limits, Magic device scripts and the klayout.db placement and wiring |
 | signoff/ | the locked specification, the signoff configuration and the list of open items |
 | lef/ | the committed LEF abstracts of fold_slice and bias |

@@ -1,9 +1,9 @@
 Testbenches
 ===========
 
-``python3 -m gerfold emit`` writes three plain ngspice decks into build/benches/, and signoff
-runs them on the extracted netlist. The references and VIN are stacked on a source SHIFT of
-slice_pos x 25 mV, so one deck serves both slice positions of the specification.
+``python3 -m gerfold emit`` writes six plain ngspice decks into build/benches/, and signoff
+runs them on the extracted netlist. In the slice's decks the references and VIN are stacked on a
+source SHIFT of slice_pos x 25 mV, so one deck serves both slice positions of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -12,7 +12,7 @@ slice_pos x 25 mV, so one deck serves both slice positions of the specification.
      - analysis
      - figures
    * - crossing.sp
-   * - dc sweep of VIN in 6.25 mV steps, one step beyond the outermost search windows
+     - dc sweep of VIN in 6.25 mV steps, one step beyond the outermost search windows
      - zc_<out><fold>_mv, slope_<out><fold> and its signed value, idd_ua
    * - bandwidth.sp
      - dc operating point at each crossing found (or at its ideal input), then .ac
@@ -20,6 +20,15 @@ slice_pos x 25 mV, so one deck serves both slice positions of the specification.
    * - ladder.sp
      - operating point at slice_pos 0
      - the error of every used tap
+   * - startup.sp
+     - transient supply ramp
+     - bias_settle_us, startup_idd_ua
+   * - bias_loop.sp
+     - operating point and .ac of the bias cell's loop
+     - bias_pm_deg, bias_loop_db, bias_unity_khz
+   * - converter.sp
+     - dc sweep of VIN over seven slices at slice_pos 0 to 6 (doc/converter.rst)
+     - t_m<level>, inl_lsb, dnl_lsb
 
 Each crossing is searched within 100 mV of its ideal input. A search that finds nothing prints a
 line saying so, the figure is missing and its row fails, and the slope and bandwidth are then

@@ -92,8 +92,8 @@ def test_every_view_is_written(default_build):
         assert f"{cell}.sch" in names and f"{cell}.sym" in names
     for bench in ("crossing", "bandwidth"):
         assert f"tb_{bench}.sch" in names and f"tb_{bench}.spice" in names
-    assert sorted(os.listdir(default_build / "benches")) == ["bandwidth.sp", "bias_loop.sp", "crossing.sp",
-                                                             "ladder.sp", "startup.sp"]
+    assert sorted(os.listdir(default_build / "benches")) == ["bandwidth.sp", "bias_loop.sp", "converter.sp",
+                                                             "crossing.sp", "ladder.sp", "startup.sp"]
 
 
 def test_netlist_holds_every_cell(default_build):

@@ -206,6 +206,7 @@ ITEM = re.compile(r"(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^()]*)\) at (?P<wh
                   r"(?:, (?P<outside>\d+) outside)?)?")
 LIMIT = re.compile(r"(?:at least (?P<low>\S+?))?(?:, )?(?:at most (?P<high>\S+))?")
 STRETCH_NOTE = re.compile(r"stretch row (\w+), not measured: (.+)")
+STRETCH_MEASURED = re.compile(r"stretch row (\w+), (met|missed): (.+)")
 
 
 @dataclass
@@ -311,6 +312,12 @@ def results(report, rows, values, listing, report_path):
         match = STRETCH_NOTE.fullmatch(note)
         if match:
             notes[match.group(1)] = match.group(2)
+            continue
+        # a measured stretch row gates nothing, so signoff gives it as a note, not an item
+        match = STRETCH_MEASURED.fullmatch(note)
+        if match and match.group(1) not in items:
+            items[match.group(1)] = {"name": match.group(1), "text": match.group(3),
+                                     "status": "pass" if match.group(2) == "met" else "fail"}
 
     found = []
     for row in rows:

@@ -76,6 +76,39 @@ def test_stretch_row(sheet):
     assert "converter_inl, not measured: there is no [[bench]] named converter yet" in sheet.text
 
 
+def measured_stretch(state, worst, other):
+    """A report whose converter_inl stretch row was measured at two corners."""
+    def change(report):
+        report["checks"]["spec"]["notes"] = [
+            f"stretch row converter_inl, {state}: {worst:g} LSB (at most 0.5) at ff_hot; "
+            f"2 values from {min(worst, other):g} to {max(worst, other):g}"
+            + (", 2 outside" if state == "missed" else "")]
+        report["figures"]["spec.converter_inl"] = worst
+
+    def values(text):
+        return text + f"converter_inl,tt,{other:g},LSB,layout\nconverter_inl,ff_hot,{worst:g},LSB,layout\n"
+    return change, values
+
+
+@pytest.mark.parametrize("state, worst, other, margin", [
+    ("missed", 1.20848, 0.92, "-0.7085"), ("met", 0.41, 0.3, "0.09")])
+def test_measured_stretch_row(tmp_path, state, worst, other, margin):
+    change, values = measured_stretch(state, worst, other)
+    text = build(report_path=copy_report(tmp_path, change, values)).text
+    cells = row_cells(text, "converter_inl")
+    assert cells[2:] == ["at most 0.5", f"{worst:.4g}", "LSB", "ff_hot", margin, f"stretch, {state}"]
+
+
+def test_garbled_stretch_note_fails(tmp_path):
+    change, values = measured_stretch("missed", 1.20848, 0.92)
+
+    def garble(report):
+        change(report)
+        report["checks"]["spec"]["notes"] = ["stretch row converter_inl, missed: 1.2x LSB at ff_hot"]
+    with pytest.raises(datasheet.DatasheetError, match="can't read the item"):
+        build(report_path=copy_report(tmp_path, garble, values))
+
+
 def test_own_rows_and_area(sheet):
     bias = sheet.text.split("\nBias cell\n")[1]
     assert row_cells(bias, "bias_phase_margin")[3:] == ["82", "deg", "ss_hot slice_pos=0", "22",

@@ -5,7 +5,7 @@ fold_slice datasheet
 
 fold_slice is the fine front end of the folding and interpolating converter on sky130A, at a 1.5 V supply. Two 4-times folders (A and B) of cross-coupled nfet_01v8_lvt pairs with res_high_po_0p69 loads fold the input against the reference ladder. A resistive interpolator gives a third output (I) between them, and a tracking bias cell sets every tail current.
 
-The figures are from a run of signoff 1.6c with the verdict OPEN, and this datasheet was written from its report at commit 874613c. Of the 50 rows of the locked specification that gate the block, 9 are met and 41 pending. The Run section at the end names the files.
+The figures are from a run of signoff 1.6c with the verdict OPEN, and this datasheet was written from its report at commit d493b2f. Of the 50 rows of the locked specification that gate the block, 9 are met and 41 pending. The Run section at the end names the files.
 
 Pins
 ----
@@ -566,19 +566,19 @@ Each row gives the worst figure over the corners and slice positions, where it w
    * - converter_inl
      - largest INL magnitude of a behavioural 6-bit converter built from the extracted crossings
      - at most 0.5
-     - -
+     - 1.208
      - LSB
-     - -
-     - -
-     - stretch, not measured
+     - ff_hot
+     - -0.7085
+     - stretch, missed
    * - converter_dnl
      - largest DNL magnitude of a behavioural 6-bit converter built from the extracted crossings
      - at most 0.5
-     - -
+     - 0.782
      - LSB
-     - -
-     - -
-     - stretch, not measured
+     - ff_hot
+     - -0.282
+     - stretch, missed
    * - comparator_offset
      - input offset sigma of the clocked comparator at its own input
      - at most 1.25
@@ -603,8 +603,6 @@ The reasons of the open rows, from the pending list:
 - ``fold_slice:spec:sigma_b*`` (sigma_b1, sigma_b2, sigma_b3, sigma_b4): as sigma_a*: 1.60 to 2.40 mV over 40 samples
 - ``fold_slice:spec:slope_*`` (slope_a1, slope_a2, slope_a3, slope_a4, slope_i1, slope_i2, slope_i3, slope_i4, slope_b1, slope_b2, slope_b3, slope_b4): the tracking bias now holds I R_L over the corners, so the slope follows g alone: 1.39 V/V at ff_hot slice_pos 0 to 1.96 V/V at the cold corners (gerfold size predicts the same within 2 %); the search traded slope for bandwidth at this sizing, and its best slope is 1.68 V/V; the gain-bandwidth study is issue 12
 - ``fold_slice:spec:bandwidth_*`` (bandwidth_a1, bandwidth_a2, bandwidth_a3, bandwidth_a4, bandwidth_i1, bandwidth_i2, bandwidth_i3, bandwidth_i4, bandwidth_b1, bandwidth_b2, bandwidth_b3, bandwidth_b4): 7.4 to 26.2 MHz against 30 MHz; the ladder limits the middle folds: each used tap is loaded, and kicked from VIN, by the reference devices on every tap below the input (doc/budget.rst); no decoupling is built (gerfold:tap_decoupling), and the best sizing the search found reaches 15.1 MHz at ss_hot
-- converter_inl, not measured: there is no [[bench]] named converter yet
-- converter_dnl, not measured: there is no [[bench]] named converter yet
 - comparator_offset, not measured: there is no [[bench]] named comparator yet
 
 Plots
@@ -833,13 +831,13 @@ Run
    * - command
      - ``python3 -m gerfold datasheet --report build/signoff/fold_slice/report.json --design designs/fold_slice.toml --transfer build/model/tt_sp0/extracted.csv --config signoff/fold_slice.toml --pending signoff/pending --out build/datasheet``
    * - commit
-     - 874613c708d1a4d35da13dd5cb506fa2f8d53656
+     - d493b2f612e53cead7a1049e19b122578dd33afa
    * - signoff
      - 1.6c, verdict OPEN, release no
    * - checks
      - lock pass, drc pass, lvs pass, pex pass, lef pass, spec open, rebuilt pass, goals n/a, faults open
    * - report
-     - build/signoff/fold_slice/report.json (sha256 ``054904c887e0527190efa32f38af2d5d7e6aca8b13c5e94d0141a804f705a766``)
+     - build/signoff/fold_slice/report.json (sha256 ``68e3715d50abdb256278c11a918b9fb2759d81e038b6dfc14b238636f6e28b61``)
    * - design file
      - designs/fold_slice.toml (sha256 ``bd3bf55223288b80d3bcd16c73b856942695f2c2298669d7311d19d156ecb1c2``)
    * - transfer

@@ -333,3 +333,42 @@ last line of ``signoff run``, spec 12 of 53 and faults 8 of 9 as before.
 
 The tests grew from 533 to 636 and took about a minute longer than at 4e67a70. The time of each
 new test was not measured.
+
+Run with the converter bench
+----------------------------
+
+We timed the same command on a clean clone of commit 2b56f97 (``taskset -c 0,1``, empty HOME,
+nothing else running on the machine). It adds the converter bench, which signoff runs at the five
+corners, and ``gerfold converter`` after signoff. It exited 0 after 2053 s (34.2 minutes), with
+``SIGNOFF OPEN`` as the last line of ``signoff run``, spec 12 of 53 and faults 8 of 9 as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+   * - ``make tables``
+     - 34
+   * - ``gerfold size --compromise`` and the check against the committed file
+     - 26
+   * - ``make emit layout lef extract``
+     - 14
+   * - ``make check-layout`` and tests (673)
+     - 320
+   * - ``gerfold decompose`` at tt, both slice positions
+     - 99
+   * - ``gerfold check`` at five corners and both slice positions
+     - 250
+   * - ``gerfold model`` at tt, both slice positions, and the committed parameters
+     - 11
+   * - signoff lock, rebuilt, lef, pex, lvs, drc (as each reports)
+     - 19
+   * - signoff spec (as it reports)
+     - 1054
+   * - signoff faults (nine entries, as it reports)
+     - 233
+   * - ``gerfold converter`` and ``gerfold datasheet``
+     - 4
+
+The specification took 374 s longer than at ff25065, which is the five converter runs. The run
+stays about 26 minutes inside the hour.

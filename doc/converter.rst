@@ -90,4 +90,4 @@ The design file's INL budget puts the slice at 8.35 mV at 3 sigma before the com
 Run time
 --------
 
-One converter run took 92 s on one core at tt (``signoff sim signoff/fold_slice.toml converter --corner tt -j 1``), about 20 times a crossing run, because the bench holds seven slices and solves them together at 161 sweep points. signoff runs it once at each of the five corners. doc/ci_run.rst gives the timed CI run with the bench.
+One converter run took 92 s on one core at tt (``signoff sim signoff/fold_slice.toml converter --corner tt -j 1``), about 20 times a crossing run, because the bench holds seven slices and solves them together at 161 sweep points. signoff runs it once at each of the five corners. In the timed two-core CI run of 2b56f97 the specification took 374 s longer than without the bench, and the whole run 2053 s (doc/ci_run.rst).

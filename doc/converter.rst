@@ -62,7 +62,7 @@ We do not change the slice bench. To present the real neighbour it would need fo
 Mismatch
 --------
 
-``python3 -m gerfold converter --samples 40 -j 6 --work /work/samples`` runs the converter bench at tt over 40 mismatch samples with the kit's mismatch switched on and the fixed seeds 1 to 40 of signoff's samples. Each sample draws the mismatch of all seven slices at once, so it is not the draw of the slice's sigma rows. It was run outside CI on the work tree of the change that adds this page, on the extracted netlist with sha256 af6092cd6f9fd0989a0f1fd18f0cbd398e22060a91fc1b4b3e51b023d3647911 (the one of 874613c). To check that the command draws as signoff does, its deck was built once from the crossing bench at slice_pos 0 with seed 1, and the crossings a1, i2 and b4 came out as signoff's sample 1 of that bench to all seven printed digits (0.7038911, 0.9144481 and 1.326149 V), against 0.7005419, 0.9155315 and 1.326929 V without mismatch.
+``python3 -m gerfold converter --samples 40 -j 6`` runs the converter bench at tt over 40 mismatch samples with the kit's mismatch switched on and the fixed seeds 1 to 40 of signoff's samples. Each sample draws the mismatch of all seven slices at once, so it is not the draw of the slice's sigma rows. The figures below were made outside CI with that command, its sample runs written with ``--work`` to a folder outside the tree, on the work tree of the change that adds this page, on the extracted netlist with sha256 af6092cd6f9fd0989a0f1fd18f0cbd398e22060a91fc1b4b3e51b023d3647911 (the one of 874613c). To check that the command draws as signoff does, its deck was built once from the crossing bench at slice_pos 0 with seed 1, and the crossings a1, i2 and b4 came out as signoff's sample 1 of that bench to all seven printed digits (0.7038911, 0.9144481 and 1.326149 V), against 0.7005419, 0.9155315 and 1.326929 V without mismatch.
 
 .. list-table::
    :header-rows: 1

@@ -92,25 +92,37 @@ def _bias_node(net):
     return f"xdut.{net}"
 
 
-def _node_sets(chosen):
-    pins = [pin for pair in OUTPUTS.values() for pin in pair]
+def _bias_seeds(instances=None):
+    """[(node, seed, first guess)] of the bias cell's nodes, in the slice or in each instance."""
+    if instances is None:
+        return [(_bias_node(net), _seed(net), value) for net, value in BIAS_SEEDS.items()]
+    return [(f"{instance}.{net}", _seed(f"{instance}.{net}"), value)
+            for instance in instances for net, value in BIAS_SEEDS.items()]
+
+
+def _node_sets(chosen, pairs=None, bias=None):
+    pairs = list(OUTPUTS.values()) if pairs is None else pairs
+    bias = _bias_seeds() if bias is None else bias
+    pins = [pin for pair in pairs for pin in pair]
     values = [f"{_seed(pin)}={_volts(chosen.vdd)}" for pin in pins]
-    values += [f"{_seed(net)}={_volts(value)}" for net, value in BIAS_SEEDS.items()]
+    values += [f"{seed}={_volts(value)}" for _, seed, value in bias]
     sets = [f"v({pin})={{{_seed(pin)}}}" for pin in pins]
-    sets += [f"v({_bias_node(net)})={{{_seed(net)}}}" for net in BIAS_SEEDS]
+    sets += [f"v({node})={{{seed}}}" for node, seed, _ in bias]
     return [f".param {' '.join(values)}", f".nodeset {' '.join(sets)}"]
 
 
-def _seeding():
+def _seeding(pairs=None, bias=None):
     """Control lines that solve the operating point and give each output pair's common mode and
     the bias cell's outputs back to the node sets before the sweep."""
+    pairs = list(OUTPUTS.values()) if pairs is None else pairs
+    bias = _bias_seeds() if bias is None else bias
     lines = ["op"]
-    for p, n in OUTPUTS.values():
+    for p, n in pairs:
         lines.append(f"let common = (v({p}) + v({n})) / 2")
         lines += [f"alterparam {_seed(pin)} = $&common" for pin in (p, n)]
-    for net in BIAS_SEEDS:
-        lines.append(f"let level = v({_bias_node(net)})")
-        lines.append(f"alterparam {_seed(net)} = $&level")
+    for node, seed, _ in bias:
+        lines.append(f"let level = v({node})")
+        lines.append(f"alterparam {seed} = $&level")
     lines.append("reset")
     return lines
 
@@ -430,22 +442,12 @@ def converter(chosen):
 
     # seeds of every slice's outputs and bias nodes, and of interpolator 7
     outputs = converter_outputs(chosen)
-    pins = sorted({pin for p, n, _ in outputs.values() for pin in (p, n)}
-                  | {f"B{k}{side}" for k in range(last) for side in "PN"})
-    nets = [f"xs{k}.{net}" for k in range(SLICES) for net in BIAS_SEEDS]
-    first = {net: value for net, value in BIAS_SEEDS.items()}
-    values = [f"{_seed(pin)}={_volts(chosen.vdd)}" for pin in pins]
-    values += [f"{_seed(net)}={_volts(first[net.split('.', 1)[1]])}" for net in nets]
-    lines.append(f".param {' '.join(values)}")
-    lines.append(f".nodeset {' '.join(f'v({net})={{{_seed(net)}}}' for net in pins + nets)}")
-
-    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4", "op"]
-    for p, n in sorted({(f"{pin[:-1]}P", f"{pin[:-1]}N") for pin in pins}):
-        lines.append(f"let common = (v({p}) + v({n})) / 2")
-        lines += [f"alterparam {_seed(pin)} = $&common" for pin in (p, n)]
-    for net in nets:
-        lines += [f"let level = v({net})", f"alterparam {_seed(net)} = $&level"]
-    lines.append("reset")
+    pairs = sorted({(p, n) for p, n, _ in outputs.values()}
+                   | {(f"B{k}P", f"B{k}N") for k in range(last)})
+    bias = _bias_seeds([f"xs{k}" for k in range(SLICES)])
+    lines += _node_sets(chosen, pairs, bias)
+    lines += ["", ".control", "set num_threads=1", "set dpolydegree=4"]
+    lines += _seeding(pairs, bias)
 
     start = chosen.reflo - WINDOW - MARGIN
     stop = chosen.reflo + (levels(chosen) - 1) * lsb + WINDOW + MARGIN

@@ -1,7 +1,6 @@
 """INL and DNL of the behavioural 6-bit converter from the converter bench's transitions."""
 
 import concurrent.futures
-import csv
 import math
 import os
 import re
@@ -143,16 +142,9 @@ def slice_levels(chosen, slice_pos):
 def read_values(path):
     """{(row, where): value} of signoff's values.csv."""
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise ConverterError(f"{path}: {error.strerror}") from None
-    found = {}
-    for number, row in enumerate(rows, 2):
-        try:
-            found[(row["row"], row["where"])] = float(row["value"])
-        except (KeyError, TypeError, ValueError):
-            raise ConverterError(f"{path}:{number}: can't read the row") from None
+        found = {(row, place): value for row, place, value, _, _ in records.values(path)}
+    except records.RecordError as error:
+        raise ConverterError(str(error)) from None
     if not found:
         raise ConverterError(f"{path}: no rows")
     return found
@@ -201,8 +193,7 @@ def sample_deck(bench_text, netlist, seed, flat=True):
     lines = bench_text.rstrip("\n").split("\n")
     if len(lines) < 2 or lines[-1].strip().lower() != ".end":
         raise ConverterError("the converter bench is not a whole deck (no .end)")
-    if flat:
-        lines = [re.sub(r"(?i)\b(x\w+)\.(\w+)\.(\w+)", r"\1.\2_\3", line) for line in lines]
+    lines = stress.inner_names(lines, flat)
     corner = tables.Corner("tt", "tt", 27, "typical", "typical")
     header = [".param MC_MM_SWITCH=1" if line == ".param MC_MM_SWITCH=0" else line
               for line in tables.model_lines(corner)]
@@ -280,13 +271,6 @@ def sample_summary(found, reflo, lsb, count, below=None):
 
 
 # COMMAND
-def load(path):
-    try:
-        return design.load(path)
-    except design.DesignError as error:
-        raise ConverterError(str(error)) from None
-
-
 def report(chosen, runs, values, corners, listed):
     """Lines of the report, and whether it fails."""
     lsb = chosen.tap_step / 2
@@ -349,7 +333,7 @@ def write_rst(path, rows, closings, provenance):
 
 
 def command(args):
-    chosen = load(args.design)
+    chosen = design.load(args.design)
     if args.samples:
         found = samples(args.bench, args.netlist, chosen, args.samples, args.work, args.jobs)
         lsb, count = chosen.tap_step / 2, benches.levels(chosen)

@@ -26,7 +26,6 @@ DPI = 100
 GENERATOR = "python3 -m gerfold datasheet"
 
 TRANSFER_HEADER = ["vin_v", "diff_a_v", "diff_i_v", "diff_b_v"]
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 OUTPUTS = {"a": "A", "i": "I", "b": "B"}
 
 # the views of the slice, and the key of each one's row in the pending list
@@ -280,23 +279,17 @@ def read_report(path):
 def read_values(path, units):
     """{row: [(value, where, netlist)]} of signoff's values.csv, in its order."""
     try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+        lines = records.values(path)
+    except records.RecordError as error:
+        raise DatasheetError(str(error)) from None
     found = {}
-    for number, line in enumerate(lines[1:], 2):
+    for number, (row, place, value, unit, netlist) in enumerate(lines, 2):
         where = f"{path}:{number}"
-        if len(line) != len(VALUES_HEADER):
-            raise DatasheetError(f"{where}: expected {len(VALUES_HEADER)} fields")
-        row, place, value, unit, netlist = line
         if row not in units:
             raise DatasheetError(f"{where}: {row} is not a row of the specification")
         if unit != units[row]:
             raise DatasheetError(f"{where}: {row} in {unit}, where the row is in {units[row]}")
-        found.setdefault(row, []).append((_finite(value, where), place, netlist))
+        found.setdefault(row, []).append((value, place, netlist))
     return found
 
 

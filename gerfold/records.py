@@ -1,7 +1,9 @@
 """The tree's own records that several commands read: the pending list, the commit and file digests."""
 
+import csv
 import fnmatch
 import hashlib
+import math
 import subprocess
 
 
@@ -44,6 +46,35 @@ def settle(items, listed, whole, name):
                 item.listed = True
                 used.add(pattern)
     return sorted(set(listed) - used) if whole else []
+
+
+# SIGNOFF'S VALUES
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+def values(path):
+    """[(row, where, value, unit, netlist)] of signoff's values.csv, in its order."""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0] != VALUES_HEADER:
+        raise RecordError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    found = []
+    for number, line in enumerate(lines[1:], 2):
+        where = f"{path}:{number}"
+        if len(line) != len(VALUES_HEADER):
+            raise RecordError(f"{where}: expected {len(VALUES_HEADER)} fields")
+        row, place, text, unit, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise RecordError(f"{where}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{where}: {text!r} is not finite")
+        found.append((row, place, value, unit, netlist))
+    return found
 
 
 # TREE

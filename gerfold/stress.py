@@ -120,10 +120,11 @@ def is_flat(text, cell):
 
 def inner_names(lines, flat):
     """The bench's inner nets, named as in the schematic (xdut.xbias.pd), as a flat netlist
-    names them (xdut.xbias_pd), which is how signoff reads them on the extracted netlist."""
+    names them (xdut.xbias_pd), which is how signoff reads them on the extracted netlist. Any
+    instance of the cell is renamed so (xs0.xbias.pd in the converter bench)."""
     if not flat:
         return list(lines)
-    return [re.sub(r"(?i)\b(xdut)\.(\w+)\.(\w+)", r"\1.\2_\3", line) for line in lines]
+    return [re.sub(r"(?i)\b(x\w+)\.(\w+)\.(\w+)", r"\1.\2_\3", line) for line in lines]
 
 
 def deck(bench, netlist, corner, slice_pos, root=None):

@@ -229,7 +229,10 @@ def test_closing_without_a_slice_row_fails(chosen):
 def test_values_garbled_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nerror_a1,tt slice_pos=0,-1.9x,mV,layout\n")
-    with pytest.raises(converter.ConverterError, match="can't read"):
+    with pytest.raises(converter.ConverterError, match="'-1.9x' is not a number"):
+        converter.read_values(path)
+    path.write_text("row,place,value,unit,netlist\nerror_a1,tt slice_pos=0,-1.9,mV,layout\n")
+    with pytest.raises(converter.ConverterError, match="the header is not"):
         converter.read_values(path)
     path.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(converter.ConverterError, match="no rows"):

@@ -17,7 +17,6 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 AGREEMENT = 0.01         # LSB, the deck's INL and DNL against ours
 CLOSING_MV = 0.25        # converter against the slice bench, one crossing
 LIMIT_LSB = 0.5          # the stretch rows converter_inl and converter_dnl
-SAMPLES = 40
 TIMEOUT = 900            # s, one converter run; about 90 s at tt
 
 

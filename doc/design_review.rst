@@ -97,7 +97,8 @@ A row of the locked specification is named as in signoff/fold_slice.limits.toml.
        deterministic sensitivity run, not to a draw.
      - tests/test_check.py (cases 24 % and 26 % off in both directions); the sensitivity
        sigma against a 300-sample run at tt in doc/check.rst, within 11.7 % at every
-       crossing and both slice positions.
+       crossing and both slice positions. sigma_i2 is met by signoff's draw alone, against
+       the design file's 1.45 mV, and is open under gerfold:sizer_sigma_i2.
    * - 12
      - 400 mismatch runs take 22 to 27 minutes on two cores.
      - critical

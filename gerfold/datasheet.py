@@ -584,15 +584,16 @@ def _section(title, mark="-"):
     return [title, mark * len(title), ""]
 
 
-def _spec_table(chosen):
+def _spec_table(chosen, flagged=()):
     lines = []
     for result in chosen:
         row = result.row
         value = "-" if result.value is None else number(result.value)
         where = result.where or "-"
         margin_text = "-" if result.margin is None else number(result.margin)
+        state = result.state + (", see the note below" if row.name in flagged else "")
         lines.append([row.name, row.about, limit_text(row.low, row.high), value, row.unit, where,
-                      margin_text, result.state])
+                      margin_text, state])
     return _table(["row", "description", "limit", "worst", "unit", "at", "margin", "state"],
                   lines, [12, 30, 10, 8, 6, 14, 8, 10])
 
@@ -610,6 +611,26 @@ def _reasons(chosen, listing):
         if result.state == "stretch, not measured":
             text.append(f"- {result.row.name}, not measured: {result.reason}")
     return text + ([""] if text else [])
+
+
+def noted(chosen, listing, block):
+    """[(row, key)] of the project's pending rows whose key ends in the name of a met row."""
+    found = []
+    for result in chosen:
+        if result.state not in ("met", "stretch, met"):
+            continue
+        name = result.row.name
+        for key in listing:
+            if not key.startswith(f"{block}:") and key.endswith((f":{name}", f"_{name}")):
+                found.append((name, key))
+    return found
+
+
+def _notes(notes, listing):
+    if not notes:
+        return []
+    lines = [f"- ``{key}`` ({name}): {listing[key]}" for name, key in notes]
+    return ["Notes on met rows, from the pending list:", ""] + lines + [""]
 
 
 def _device(name, mos):
@@ -753,10 +774,12 @@ def build(report_path=REPORT, design_path=DESIGN, transfer_path=TRANSFER, config
         text[-1] += (f" The figures come from the {', '.join(netlists)} netlists, where layout "
                      f"is the extracted one.")
     text += [""]
-    text += _spec_table(locked)
+    notes = noted(locked, listing, report["name"])
+    text += _spec_table(locked, {name for name, _ in notes})
     reasons = _reasons(locked, listing)
     if reasons:
         text += ["The reasons of the open rows, from the pending list:", ""] + reasons
+    text += _notes(notes, listing)
 
     text += _section("Plots")
     captions = dict(CAPTIONS, sigma=CAPTIONS["sigma"].format(samples=found_samples(found)))
@@ -782,8 +805,10 @@ def build(report_path=REPORT, design_path=DESIGN, transfer_path=TRANSFER, config
              f"across a string of {chosen.bias_units} units, so that every tail current times "
              f"the load stays the same over the corners. Its rows are our own, beside the locked "
              f"specification.", ""]
-    text += _spec_table(own)
+    notes = noted(own, listing, report["name"])
+    text += _spec_table(own, {name for name, _ in notes})
     text += _reasons(own, listing)
+    text += _notes(notes, listing)
     text += _table(["device", "model", "W (um)", "L (um)", "fingers"],
                    [_device(f"bias.{name}", getattr(chosen, name)) for name in BIAS_DEVICES])
     text += ["The cell on its own has these pins. In the slice, AMP drives NBIAS.", ""]

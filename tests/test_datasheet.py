@@ -70,6 +70,31 @@ def test_pending_row_takes_the_reason_of_the_pending_list(sheet):
     assert "a test reason\n" not in sheet.text
 
 
+def test_met_row_takes_a_note_of_the_project(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(PENDING.read_text()
+                    + "gerfold:sizer_error_a1            a test note for a met row\n"
+                    + "gerfold:sizer_error_a2            a test note for a pending row\n"
+                    + "gerfold:xerror_a1                 a key that only ends in the letters\n"
+                    + "fold_slice:spec:bandwidth_a1      a row of signoff's own\n"
+                    + "gerfold:loop:bias_phase_margin    a test note for an own row\n")
+    text = build(pending_path=str(path)).text
+    specification, bias = text.split("\nBias cell\n")
+    assert row_cells(specification, "error_a1")[-1] == "met, see the note below"
+    assert row_cells(specification, "bandwidth_a1")[-1] == "met"
+    assert row_cells(specification, "error_a2")[-1] == "pending"
+    notes = specification.split("Notes on met rows, from the pending list:\n\n")[1].split("\n\n")[0]
+    assert notes == "- ``gerfold:sizer_error_a1`` (error_a1): a test note for a met row"
+    assert row_cells(bias, "bias_phase_margin")[-1] == "met, see the note below"
+    assert ("- ``gerfold:loop:bias_phase_margin`` (bias_phase_margin): a test note for an own row"
+            in bias)
+
+
+def test_no_note_without_a_project_row(sheet):
+    assert "Notes on met rows" not in sheet.text
+    assert "see the note below" not in sheet.text
+
+
 def test_stretch_row(sheet):
     cells = row_cells(sheet.text, "converter_inl")
     assert cells[2:] == ["at most 0.5", "-", "LSB", "-", "-", "stretch, not measured"]

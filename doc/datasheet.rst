@@ -5,7 +5,7 @@ fold_slice datasheet
 
 fold_slice is the fine front end of the folding and interpolating converter on sky130A, at a 1.5 V supply. Two 4-times folders (A and B) of cross-coupled nfet_01v8_lvt pairs with res_high_po_0p69 loads fold the input against the reference ladder. A resistive interpolator gives a third output (I) between them, and a tracking bias cell sets every tail current.
 
-The figures are from a run of signoff 1.6c with the verdict OPEN, and this datasheet was written from its report at commit d493b2f. Of the 50 rows of the locked specification that gate the block, 9 are met and 41 pending. The Run section at the end names the files.
+The figures are from a run of signoff 1.6c with the verdict OPEN, and this datasheet was written from its report at commit d737e09. Of the 50 rows of the locked specification that gate the block, 9 are met and 41 pending. The Run section at the end names the files.
 
 Pins
 ----
@@ -306,7 +306,7 @@ Each row gives the worst figure over the corners and slice positions, where it w
      - mV
      - ss_hot slice_pos=0
      - 0.01073
-     - met
+     - met, see the note below
    * - sigma_i3
      - zero-crossing offset sigma over 40 fixed-seed mismatch samples, output I, fold 3
      - at most 1.2
@@ -605,6 +605,10 @@ The reasons of the open rows, from the pending list:
 - ``fold_slice:spec:bandwidth_*`` (bandwidth_a1, bandwidth_a2, bandwidth_a3, bandwidth_a4, bandwidth_i1, bandwidth_i2, bandwidth_i3, bandwidth_i4, bandwidth_b1, bandwidth_b2, bandwidth_b3, bandwidth_b4): 7.4 to 26.2 MHz against 30 MHz; the ladder limits the middle folds: each used tap is loaded, and kicked from VIN, by the reference devices on every tap below the input (doc/budget.rst); no decoupling is built (gerfold:tap_decoupling), and the best sizing the search found reaches 15.1 MHz at ss_hot
 - comparator_offset, not measured: there is no [[bench]] named comparator yet
 
+Notes on met rows, from the pending list:
+
+- ``gerfold:sizer_sigma_i2`` (sigma_i2): sigma_i2 is met by the draw of signoff's fixed seeds 1 to 40 (1.189 mV at ss_hot slice_pos 0, 0.9 % inside the limit); the design file predicts 1.45 mV there and gerfold size names the row among its misses, so the row holds for this draw and not with margin
+
 Plots
 -----
 
@@ -831,13 +835,13 @@ Run
    * - command
      - ``python3 -m gerfold datasheet --report build/signoff/fold_slice/report.json --design designs/fold_slice.toml --transfer build/model/tt_sp0/extracted.csv --config signoff/fold_slice.toml --pending signoff/pending --out build/datasheet``
    * - commit
-     - d493b2f612e53cead7a1049e19b122578dd33afa
+     - d737e09bb4ce897d1cac6ed52326840670434c48
    * - signoff
      - 1.6c, verdict OPEN, release no
    * - checks
      - lock pass, drc pass, lvs pass, pex pass, lef pass, spec open, rebuilt pass, goals n/a, faults open
    * - report
-     - build/signoff/fold_slice/report.json (sha256 ``68e3715d50abdb256278c11a918b9fb2759d81e038b6dfc14b238636f6e28b61``)
+     - build/signoff/fold_slice/report.json (sha256 ``0294b322dbd3ed3f60d8f0e08f89ee12561cacfd63896895bd5e3343ba2abbeb``)
    * - design file
      - designs/fold_slice.toml (sha256 ``bd3bf55223288b80d3bcd16c73b856942695f2c2298669d7311d19d156ecb1c2``)
    * - transfer

@@ -24,6 +24,7 @@ LARGEST_PNG = 100_000                         # bytes
 FIGURE_SIZE = (8, 3.8)                        # in
 DPI = 100
 GENERATOR = "python3 -m gerfold datasheet"
+PROJECT = "gerfold:"                          # the pending list's own rows, beside signoff's
 
 TRANSFER_HEADER = ["vin_v", "diff_a_v", "diff_i_v", "diff_b_v"]
 OUTPUTS = {"a": "A", "i": "I", "b": "B"}
@@ -613,7 +614,7 @@ def _reasons(chosen, listing):
     return text + ([""] if text else [])
 
 
-def noted(chosen, listing, block):
+def noted(chosen, listing):
     """[(row, key)] of the project's pending rows whose key ends in the name of a met row."""
     found = []
     for result in chosen:
@@ -621,7 +622,7 @@ def noted(chosen, listing, block):
             continue
         name = result.row.name
         for key in listing:
-            if not key.startswith(f"{block}:") and key.endswith((f":{name}", f"_{name}")):
+            if key.startswith(PROJECT) and key.endswith((f":{name}", f"_{name}")):
                 found.append((name, key))
     return found
 
@@ -774,7 +775,7 @@ def build(report_path=REPORT, design_path=DESIGN, transfer_path=TRANSFER, config
         text[-1] += (f" The figures come from the {', '.join(netlists)} netlists, where layout "
                      f"is the extracted one.")
     text += [""]
-    notes = noted(locked, listing, report["name"])
+    notes = noted(locked, listing)
     text += _spec_table(locked, {name for name, _ in notes})
     reasons = _reasons(locked, listing)
     if reasons:
@@ -805,7 +806,7 @@ def build(report_path=REPORT, design_path=DESIGN, transfer_path=TRANSFER, config
              f"across a string of {chosen.bias_units} units, so that every tail current times "
              f"the load stays the same over the corners. Its rows are our own, beside the locked "
              f"specification.", ""]
-    notes = noted(own, listing, report["name"])
+    notes = noted(own, listing)
     text += _spec_table(own, {name for name, _ in notes})
     text += _reasons(own, listing)
     text += _notes(notes, listing)

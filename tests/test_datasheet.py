@@ -77,11 +77,13 @@ def test_met_row_takes_a_note_of_the_project(tmp_path):
                     + "gerfold:sizer_error_a2            a test note for a pending row\n"
                     + "gerfold:xerror_a1                 a key that only ends in the letters\n"
                     + "fold_slice:spec:bandwidth_a1      a row of signoff's own\n"
+                    + "fold_*:spec:area                  a row of signoff's own, by pattern\n"
                     + "gerfold:loop:bias_phase_margin    a test note for an own row\n")
     text = build(pending_path=str(path)).text
     specification, bias = text.split("\nBias cell\n")
     assert row_cells(specification, "error_a1")[-1] == "met, see the note below"
     assert row_cells(specification, "bandwidth_a1")[-1] == "met"
+    assert row_cells(specification, "area")[-1] == "met"
     assert row_cells(specification, "error_a2")[-1] == "pending"
     notes = specification.split("Notes on met rows, from the pending list:\n\n")[1].split("\n\n")[0]
     assert notes == "- ``gerfold:sizer_error_a1`` (error_a1): a test note for a met row"
